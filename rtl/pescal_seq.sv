@@ -81,7 +81,8 @@ module pescal_seq #(
   logic       ref_lost;
   logic [1:0] lost_sync;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  // Toggled on the falling edge, half a period away from the divider edge at lock
+  always_ff @(negedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) ref_toggle <= 1'b0;
     else            ref_toggle <= ~ref_toggle;
 
