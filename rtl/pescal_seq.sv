@@ -45,6 +45,14 @@ module pescal_seq #(
 
   assign ref_rst_n = reset_sync[1];
 
+  // The strobe flops sit 0.625 ns after a reference edge, too close for the reset to come
+  // off on that edge. Their reset comes off on the falling edge instead.
+  logic strobe_rst_n;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) strobe_rst_n <= 1'b0;
+    else        strobe_rst_n <= ref_rst_n;
+
   // TAP PATTERN
   // Taps move through the sampling edge while the line acquires, so they pass two flops first.
   logic [15:1] taps_meta, taps_sampled;
@@ -66,12 +74,12 @@ module pescal_seq #(
   // before the edge, and high at tap 1, one cell after it.
   logic div_early, phase_ok;
 
-  always_ff @(posedge taps[15] or negedge ref_rst_n)
-    if (!ref_rst_n) div_early <= 1'b1;
+  always_ff @(posedge taps[15] or negedge strobe_rst_n)
+    if (!strobe_rst_n) div_early <= 1'b1;
     else            div_early <= div_clk;
 
-  always_ff @(posedge taps[1] or negedge ref_rst_n)
-    if (!ref_rst_n) phase_ok <= 1'b0;
+  always_ff @(posedge taps[1] or negedge strobe_rst_n)
+    if (!strobe_rst_n) phase_ok <= 1'b0;
     else            phase_ok <= div_clk & ~div_early;
 
   // REFERENCE WATCHDOG
