@@ -119,7 +119,7 @@ module pescal_seq_tb;
     end
   endtask
 
-  integer at, first_en, first_release, first_div;
+  integer at, first_en, first_release, first_div, seen_dll_rst;
 
   initial begin
     $timeformat(-9, 2, " ns", 0);
@@ -147,11 +147,16 @@ module pescal_seq_tb;
     cycles(6);
     check(locked && !dll_rst, "one wrong tap pattern does not restart");
 
-    // TWO-CYCLE GLITCH RESTARTS
+    // TWO-CYCLE GLITCH RESTARTS THROUGH RESET
     glitch_cycles = 2;
-    cycles(6);
+    seen_dll_rst = 0;
+    for (integer n = 0; n < 8; n++) begin
+      @(posedge ref_clk);
+      #0.5;
+      if (dll_rst) seen_dll_rst++;
+    end
     check(!locked, "two wrong tap patterns drop locked");
-    check(dll_rst || !vco_en, "two wrong tap patterns restart");
+    check(seen_dll_rst >= 4, "two wrong tap patterns restart through RESET with dll_rst");
 
     // ZERO-PERIOD STATE REJECTED
     restart();
