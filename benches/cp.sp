@@ -1,0 +1,112 @@
+Charge pump currents at the output compliance ends, 20 uA and 40 uA pumps
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vidle20 vidle20 0 {vdd}
+vidle40 vidle40 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* SWITCH DRIVERS
+* Static levels reach the switch gates through kit inverters, so the gates see real drive.
+vhigh hi 0 {vdd}
+vlow lo 0 0
+xdrvh on lo vlogic 0 sg13g2_inv_1
+xdrvl off hi vlogic 0 sg13g2_inv_1
+
+* OUTPUT LEVELS
+vlo20up o20ul 0 0.2
+vmid20up o20um 0 {vdd/2}
+vhi20up o20uh 0 {vdd-0.2}
+vlo20dn o20dl 0 0.2
+vmid20dn o20dm 0 {vdd/2}
+vhi20dn o20dh 0 {vdd-0.2}
+vlo40up o40ul 0 0.2
+vmid40up o40um 0 {vdd/2}
+vhi40up o40uh 0 {vdd-0.2}
+vlo40dn o40dl 0 0.2
+vmid40dn o40dm 0 {vdd/2}
+vhi40dn o40dh 0 {vdd-0.2}
+vidleout20 o20i 0 {vdd/2}
+vidleout40 o40i 0 {vdd/2}
+
+* PUMPS WITH UP ASSERTED
+xu20l on off off on o20ul b1 vdd 0 pescal_cp icp=20u
+xu20m on off off on o20um b2 vdd 0 pescal_cp icp=20u
+xu20h on off off on o20uh b3 vdd 0 pescal_cp icp=20u
+xu40l on off off on o40ul b4 vdd 0 pescal_cp icp=40u
+xu40m on off off on o40um b5 vdd 0 pescal_cp icp=40u
+xu40h on off off on o40uh b6 vdd 0 pescal_cp icp=40u
+
+* PUMPS WITH DN ASSERTED
+xd20l off on on off o20dl b7 vdd 0 pescal_cp icp=20u
+xd20m off on on off o20dm b8 vdd 0 pescal_cp icp=20u
+xd20h off on on off o20dh b9 vdd 0 pescal_cp icp=20u
+xd40l off on on off o40dl b10 vdd 0 pescal_cp icp=40u
+xd40m off on on off o40dm b11 vdd 0 pescal_cp icp=40u
+xd40h off on on off o40dh b12 vdd 0 pescal_cp icp=40u
+
+* IDLE PUMPS ON THEIR OWN SUPPLY
+xi20 off on off on o20i b13 vidle20 0 pescal_cp icp=20u
+xi40 off on off on o40i b14 vidle40 0 pescal_cp icp=40u
+
+.control
+set num_threads=1
+op
+
+* current into out is positive for up, out of out for dn
+let iu20l = i(vlo20up)*1e6
+let iu20m = i(vmid20up)*1e6
+let iu20h = i(vhi20up)*1e6
+let id20l = -i(vlo20dn)*1e6
+let id20m = -i(vmid20dn)*1e6
+let id20h = -i(vhi20dn)*1e6
+let iu40l = i(vlo40up)*1e6
+let iu40m = i(vmid40up)*1e6
+let iu40h = i(vhi40up)*1e6
+let id40l = -i(vlo40dn)*1e6
+let id40m = -i(vmid40dn)*1e6
+let id40h = -i(vhi40dn)*1e6
+
+let mm20l = 200*(iu20l-id20l)/(iu20l+id20l)
+let mm20m = 200*(iu20m-id20m)/(iu20m+id20m)
+let mm20h = 200*(iu20h-id20h)/(iu20h+id20h)
+let mm40l = 200*(iu40l-id40l)/(iu40l+id40l)
+let mm40m = 200*(iu40m-id40m)/(iu40m+id40m)
+let mm40h = 200*(iu40h-id40h)/(iu40h+id40h)
+let mmabs = unitvec(6)
+let mmabs[0] = abs(mm20l)
+let mmabs[1] = abs(mm20m)
+let mmabs[2] = abs(mm20h)
+let mmabs[3] = abs(mm40l)
+let mmabs[4] = abs(mm40m)
+let mmabs[5] = abs(mm40h)
+let worst = vecmax(mmabs)
+
+echo "iup_ua_20u_lo = $&iu20l"
+echo "iup_ua_20u_mid = $&iu20m"
+echo "iup_ua_20u_hi = $&iu20h"
+echo "idn_ua_20u_lo = $&id20l"
+echo "idn_ua_20u_mid = $&id20m"
+echo "idn_ua_20u_hi = $&id20h"
+echo "mismatch_pct_20u_lo = $&mm20l"
+echo "mismatch_pct_20u_mid = $&mm20m"
+echo "mismatch_pct_20u_hi = $&mm20h"
+echo "iup_ua_40u_lo = $&iu40l"
+echo "iup_ua_40u_mid = $&iu40m"
+echo "iup_ua_40u_hi = $&iu40h"
+echo "idn_ua_40u_lo = $&id40l"
+echo "idn_ua_40u_mid = $&id40m"
+echo "idn_ua_40u_hi = $&id40h"
+echo "mismatch_pct_40u_lo = $&mm40l"
+echo "mismatch_pct_40u_mid = $&mm40m"
+echo "mismatch_pct_40u_hi = $&mm40h"
+echo "mismatch_pct = $&worst"
+
+let idd20 = -i(vidle20)*1e6
+let idd40 = -i(vidle40)*1e6
+echo "idd_ua_20u = $&idd20"
+echo "idd_ua_40u = $&idd40"
+let vb = v(b13)
+echo "ibias_v = $&vb"
+.endc
+.end

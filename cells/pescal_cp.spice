@@ -1,0 +1,41 @@
+.subckt pescal_cp_core up upb dn dnb out dump ibias vdd vss icp=20u
+.param units={floor(icp/2.5u+0.5)}
+
+* CURRENT REFERENCE
+* The unit current is (VDD - Vgs)/R, so it follows the supply: about -25% at ss and +29% at ff_cold.
+xref vdd ibias vss rppd w=0.5u l=66.3u b=9  $ 340 kohm, 2.5 uA at tt; rppd for its small tempco
+xdiodetop ibias ibias diodemid vss sg13_lv_nmos w=18u l=1u ng=1  $ self-cascode top, W/L 18
+xdiodebot diodemid ibias vss vss sg13_lv_nmos w=3u l=4u ng=1  $ 2.5 uA unit, L 4u for matching
+
+* PMOS BIAS
+xpmirrortop pbias ibias pmirrormid vss sg13_lv_nmos w=18u l=1u ng=1  $ copy of the unit
+xpmirrorbot pmirrormid ibias vss vss sg13_lv_nmos w=3u l=4u ng=1  $ copy of the unit
+xpdiodetop pbias pbias pdiodemid vdd sg13_lv_pmos w=40u l=1u ng=2  $ self-cascode top, W/L 40
+xpdiodebot pdiodemid pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1  $ one unit, weak inversion for 0.2 V headroom
+
+* SOURCE AND SINK
+* Both are self-cascodes: a long bottom device under a wide top device on the same gate. That keeps
+* the output resistance up with under 0.2 V of headroom, where a biased cascode will not fit.
+xsourcetop psrc pbias sourcemid vdd sg13_lv_pmos w={units*40u} l=1u ng={2*units}  $ icp/2.5u units
+xsourcebot sourcemid pbias vdd vdd sg13_lv_pmos w={units*10u} l=4u ng={units}  $ icp/2.5u units
+xsinktop nsnk ibias sinkmid vss sg13_lv_nmos w={units*18u} l=1u ng={units}  $ icp/2.5u units
+xsinkbot sinkmid ibias vss vss sg13_lv_nmos w={units*3u} l=4u ng={units}  $ icp/2.5u units
+
+* STEERING SWITCHES
+* Wider switches buy headroom but inject more charge into out.
+xupout out upb psrc vdd sg13_lv_pmos w={units*0.25u} l=0.13u ng=1  $ about 0.1 V drop at icp
+xupdump dump up psrc vdd sg13_lv_pmos w={units*0.25u} l=0.13u ng=1  $ same as its pair
+xdnout out dn nsnk vss sg13_lv_nmos w={units*0.25u} l=0.13u ng=1  $ about 30 mV drop at 0.2 V
+xdndump dump dnb nsnk vss sg13_lv_nmos w={units*0.25u} l=0.13u ng=1  $ same as its pair
+
+* DUMP RESERVOIR
+xdumpcap dump vss cap_cmim w=8u l=8u  $ 0.1 pF, dominant pole of the dump buffer with the drains
+
+.ends pescal_cp_core
+
+* The core without its buffer stands alone so that the buffer's stability testbench sees the real
+* dump node load. Select the pump current with icp, in steps of 2.5 uA (20u for the DLL, 40u for the PLL).
+.subckt pescal_cp up upb dn dnb out ibias vdd vss icp=20u
+xcore up upb dn dnb out dump ibias vdd vss pescal_cp_core icp={icp}
+xbuffer out dump ibias vdd vss pescal_cpbuf  $ holds dump at out
+.ends pescal_cp
