@@ -1,31 +1,32 @@
-* Sequencer in Icarus through d_cosim, with kit buffers on both sides of the bridges
+* Sequencer in Icarus through d_cosim, with kit buffers after the bridges
 .subckt pescal_seqif ref div rst_n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 + tap13 tap14 tap15 dll_rst div_rst pll_rst fast vco_en locked vdd vss
 
 * INPUT LOADS
-* One kit buffer an input stands for the flop's clock or data pin.
-xbref ref_b ref vdd vss sg13g2_buf_1
-xbdiv div_b div vdd vss sg13g2_buf_1
-xbrst rst_b rst_n vdd vss sg13g2_buf_1
-xbt1 tap1_b tap1 vdd vss sg13g2_buf_1
-xbt2 tap2_b tap2 vdd vss sg13g2_buf_1
-xbt3 tap3_b tap3 vdd vss sg13g2_buf_1
-xbt4 tap4_b tap4 vdd vss sg13g2_buf_1
-xbt5 tap5_b tap5 vdd vss sg13g2_buf_1
-xbt6 tap6_b tap6 vdd vss sg13g2_buf_1
-xbt7 tap7_b tap7 vdd vss sg13g2_buf_1
-xbt8 tap8_b tap8 vdd vss sg13g2_buf_1
-xbt9 tap9_b tap9 vdd vss sg13g2_buf_1
-xbt10 tap10_b tap10 vdd vss sg13g2_buf_1
-xbt11 tap11_b tap11 vdd vss sg13g2_buf_1
-xbt12 tap12_b tap12 vdd vss sg13g2_buf_1
-xbt13 tap13_b tap13 vdd vss sg13g2_buf_1
-xbt14 tap14_b tap14 vdd vss sg13g2_buf_1
-xbt15 tap15_b tap15 vdd vss sg13g2_buf_1
+* A flop's clock or data pin on every input. Kit buffers here cost more simulation time
+* than the rest of the sequencer, so each pin is an estimated 2 fF.
+cref ref vss 2f
+cdiv div vss 2f
+crst rst_n vss 2f
+ctap1 tap1 vss 2f
+ctap2 tap2 vss 2f
+ctap3 tap3 vss 2f
+ctap4 tap4 vss 2f
+ctap5 tap5 vss 2f
+ctap6 tap6 vss 2f
+ctap7 tap7 vss 2f
+ctap8 tap8 vss 2f
+ctap9 tap9 vss 2f
+ctap10 tap10 vss 2f
+ctap11 tap11 vss 2f
+ctap12 tap12 vss 2f
+ctap13 tap13 vss 2f
+ctap14 tap14 vss 2f
+ctap15 tap15 vss 2f
 
 * BRIDGES AND LOGIC
-ain [ref_b div_b rst_b tap1_b tap2_b tap3_b tap4_b tap5_b tap6_b tap7_b tap8_b tap9_b tap10_b
-+ tap11_b tap12_b tap13_b tap14_b tap15_b] [d_ref d_div d_rst d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7
+ain [ref div rst_n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14
++ tap15] [d_ref d_div d_rst d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7
 + d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15] seq_adc
 aseq [d_ref d_div d_rst d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
 + d_t15] [d_dll_rst d_div_rst d_pll_rst d_fast d_vco_en d_locked] seq_logic

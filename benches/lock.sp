@@ -1,0 +1,38 @@
+Pescal whole circuit from power-up to lock
+
+.include $ROOT/cells/pescal_top.spice
+
+* SUPPLY AND RESET
+* The IP comes up with its supply. rst_n is released at 200 ns through a kit buffer.
+vdd vdd 0 pwl(0 0 50n {vdd})
+vdrive vdrive 0 {vdd}
+vrstsrc rst_src 0 pwl(0 0 200n 0 200.05n {vdd})
+xrstdrv rst_n rst_src vdrive 0 sg13g2_buf_2
+
+* REFERENCE
+* 100 MHz sine, 0.8 V peak-to-peak behind 50 ohm
+vref ref_src 0 sin(0 0.4 100meg)
+rref ref_src ref_in 50
+
+* IP AND ITS LOAD
+xtop ref_in rst_n clk_out locked vdd 0 pescal_top
+vload vload 0 {vdd}
+xtree tree clk_out vload 0 sg13g2_buf_16
+ctree tree 0 50f  $ estimated wire load of the clock tree input
+
+.tran 20p 1.4u
+
+.control
+set num_threads=1
+save v(clk_out) v(xtop.vtune) v(xtop.fast) v(xtop.vco_en) v(xtop.vbpc) v(xtop.vbnc) i(vdd)
+run
+let idd = -i(vdd)
+let vtune = v(xtop.vtune)
+let fast = v(xtop.fast)
+let clk_out = v(clk_out)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata lock.txt clk_out vtune idd fast
+.endc
+.end
