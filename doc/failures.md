@@ -13,3 +13,68 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: no simulation failed, but at lock the divider samples the reference toggle at the instant it changes.
 - Cause: the toggle flop ran on the rising reference edge, which is where the PLL puts the divider edge.
 - Fix: the toggle flop runs on the falling reference edge, half a period away.
+
+## Charge pump: mismatch at the bottom of the range
+
+- What failed: up/down mismatch of 16% at 0.2 V.
+- Cause: with single long devices the sink entered triode at 0.185 V, or strong DIBL in weak inversion.
+- Fix: self-cascode sources and sinks and a wider NMOS switch, at most 4.2% over the corners. A 0.5 um top device raised it back to 6.4%, so the top device stays at 1 um.
+
+## Dump buffer: no loop gain at ss_hot
+
+- What failed: the buffer's phase margin could not be measured at ss_hot because its loop gain stayed under 0 dB.
+- Cause: its bias devices did not match the pump's self-cascode unit, so the tails ran at 0.3 to 1 uA.
+- Fix: bias devices copied from the unit, one unit a tail.
+
+## PFD: reset pulse too long
+
+- What failed: an 830 ps reset pulse at tt.
+- Cause: four long-channel delay stages.
+- Fix: two minimum inverters, 0.2 to 0.52 ns over the corners.
+
+## Pump charge measurement swamped by the dump node
+
+- What failed: the static charge figure moved with the measurement window.
+- Cause: after the first whole-period comparison the dump node rails and recovers slowly.
+- Fix: buffer tails at 2.5 uA, dump capacitor cut from 0.39 to 0.1 pF, and the window moved to 100 to 160 ns.
+
+## PLL filter: slow settling at low Kfine
+
+- What failed: the plan's filter (C1 20 pF) settled in 790 ns with Kfine 30% low and R1 and C1 10% high, and C1 of 14 pF still took 740 ns (model).
+- Cause: the crossover sits too low at low Kfine.
+- Fix: R1 12 kohm, C1 13 pF, C2 0.2 pF.
+
+## PLL filter: preset switches too weak
+
+- What failed: a pass gate at VDD/2 measured 117 kohm a micron at ss_cold, too weak to preset 13 pF, and 4 kohm divider halves left the filter 15.9 mV off after 160 ns.
+- Cause: neither device of a pass gate has overdrive at mid-supply and 1.08 V.
+- Fix: the divider tap is tied to the C1 node and cut at both rails, with 3 kohm halves (5.0 mV at ss_cold).
+
+## TSPC divider: output drifts in reset with the clock stopped
+
+- What failed: with the clock stopped high and node y low, q rose to 320 mV in reset.
+- Cause: reset held q low only while the clock ran.
+- Fix: a PMOS on the inverted reset holds y high.
+
+## Output buffer: duty cycle
+
+- What failed: a P/N ratio of 2 gave a duty cycle of 52.0 to 53.4%.
+- Fix: a P/N ratio of 1.5, 50.4 to 51.7%.
+
+## Sequencer bridge: default delays
+
+- What failed: the sequencer's outputs came 1 ns late in the first co-simulation.
+- Cause: d_cosim's output delay defaults to 1 ns.
+- Fix: every bridge and the d_cosim model set their delays explicitly (10 ps in, 100 ps for the logic, 50 ps edges out).
+
+## DLL: the pump does not start after a supply ramp
+
+- What failed: in the first DLL run the line stayed at its minimum delay (0.42 periods at the end of the run at tt).
+- Cause: after the supply ramps up, the pump's PMOS bias sits at 1.11 V, so the source delivers almost nothing. With the supply at 1.2 V from the start the same circuit works.
+- Fix: not mended yet. The cause is being traced at the device level, and a start-up check goes into the pump testbench with the fix.
+
+## Whole-circuit simulation time
+
+- What failed: the first DLL testbench took 22 CPU minutes for 900 ns with the ring running.
+- Cause: about 13 ms of CPU a time point for 610 transistors, and the ring sets the step.
+- Fix: the DLL testbench holds the ring off and takes 50 ps steps, and the sequencer's inputs are estimated pin loads instead of 18 kit buffers.
