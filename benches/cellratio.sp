@@ -46,7 +46,8 @@ save v(ref) v(tap16) v(ring) v(vdd)
 
 * LINE LOCK
 * The ring is held off while vctrl is bisected for a 10 ns line (ref to tap16), which
-* keeps the time step long. A line slower than the window counts as too slow.
+* keeps the time step long. A line that does not reach tap16 in the window counts
+* as too slow.
 let lo = 0
 let hi = 0
 let dlo = 0
@@ -54,6 +55,7 @@ let dhi = 100e-9
 let count = 0
 let vx = 0
 let dl = 0
+let vtop = 0
 op
 let half = v(vdd)/2
 set vh = "$&half"
@@ -63,7 +65,10 @@ while count < 11
   alter vc dc = vx
   tran 20p 34n
   let dl = 100e-9
-  meas tran dl trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
+  meas tran vtop max v(tap16)
+  if vtop > $vh
+    meas tran dl trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
+  end
   if dl > 10e-9
     let hi = vx
     let dhi = dl
@@ -85,11 +90,11 @@ set dlines = "$&dline"
 
 * RING AT THE SAME BIAS
 alter ven dc = {vdd}
-tran 2p 14n
-meas tran tring trig v(ring) val=$vh rise=6 targ v(ring) val=$vh rise=16
-let ratio = ($dlines/16)/(tring/10)
+tran 2p 20n
+meas tran tring trig v(ring) val=$vh rise=4 targ v(ring) val=$vh rise=12
+let ratio = ($dlines/16)/(tring/8)
 let ratio_err_pct = (ratio - 1)*100
-let f_ghz = 10/tring/1e9
+let f_ghz = 8/tring/1e9
 echo "vctrl_lock = $vlocks"
 echo "line_gain_ns_per_v = $gains"
 echo "f_ring_ghz = $&f_ghz"

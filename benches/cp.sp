@@ -49,6 +49,15 @@ xd40h off on on off o40dh b12 vdd 0 pescal_cp icp=40u
 xi20 off on off on o20i b13 vidle20 0 pescal_cp icp=20u
 xi40 off on off on o40i b14 vidle40 0 pescal_cp icp=40u
 
+* START-UP FROM A SUPPLY RAMP
+* A 20 uA pump with up asserted comes up with its supply and its drivers in 50 ns. Its output
+* follows half the supply, the filter's level, as the ramp goes.
+vramp vramp 0 pwl(0 0 50n {vdd})
+vrampout rampout 0 pwl(0 0 50n {vdd/2})
+xrampdrvh rampon lo vramp 0 sg13g2_inv_1
+xrampdrvl rampoff rampon vramp 0 sg13g2_inv_1
+xramp rampon rampoff rampoff rampon rampout b15 vramp 0 pescal_cp icp=20u
+
 .control
 set num_threads=1
 op
@@ -108,5 +117,18 @@ echo "idd_ua_20u = $&idd20"
 echo "idd_ua_40u = $&idd40"
 let vb = v(b13)
 echo "ibias_v = $&vb"
+
+* up current 100 ns and 200 ns after the supply reaches 90%, against the settled pump at the same level
+set upref = $&iu20m
+save vrampout#branch
+tran 0.1n 250n
+meas tran start_a find i(vrampout) at=145n
+meas tran settle_a find i(vrampout) at=245n
+let start_ua = start_a*1e6
+let start_pct = 100*start_ua/$upref
+let settle_pct = 100*settle_a*1e6/$upref
+echo "start_ua = $&start_ua"
+echo "start_pct = $&start_pct"
+echo "settle_pct = $&settle_pct"
 .endc
 .end

@@ -59,6 +59,7 @@ let dhi = 100e-9
 let count = 0
 let vx = 0
 let dl = 0
+let vtop = 0
 op
 let half = v(vdd)/2
 set vh = "$&half"
@@ -68,7 +69,10 @@ while count < 11
   alter vc dc = vx
   tran 20p 34n
   let dl = 100e-9
-  meas tran dl trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
+  meas tran vtop max v(tap16)
+  if vtop > $vh
+    meas tran dl trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
+  end
   if dl > 10e-9
     let hi = vx
     let dhi = dl
@@ -98,7 +102,7 @@ let vt[4] = $vh - 0.05
 while k < 5
   let vtk = vt[k]
   alter vtn dc = vtk
-  tran 2p 14n
+  tran 2p 20n
   meas tran tring trig v(ring) val=$vh rise=4 targ v(ring) val=$vh rise=12
   let fr[k] = 8/tring/1e9
   let k = k + 1

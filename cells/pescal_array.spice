@@ -1,28 +1,28 @@
 * LINE CELL
-* One unit with dummies that bring every node to the charge of a ring stage, so the
-* cell delays ten ring stages. The output dummies were trimmed against the ring in
-* the cellratio testbench.
+* One unit, with dummies that stand in for the other nine units of a ring stage on
+* every node, so the cell carries a tenth of the current on the same charge. The
+* cellratio testbench measures how well it matches ten ring stages.
 .subckt pescal_array_cell in out tap vbp vbn vbpc vbnc vdd vss
 XMPS np vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1         $ L 0.5u for matching, flicker and rout
 XMPW out in np vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       $ short switch
 XMNW out in nn vss sg13_lv_nmos w=0.15u l=0.13u ng=1      $ short switch, minimum width
 XMNS nn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1         $ L 0.5u for matching, flicker and rout
-XMTN tap out vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    $ 1x tap inverter
-XMTP tap out vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMTN tap out vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    $ 1x tap inverter, minimum size
+XMTP tap out vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1    $ minimum size
 
 * internal nodes
 XDPJ np vdd vdd vdd sg13_lv_pmos w=22.5u l=0.5u ng=9      $ half of nine starving drains, gate off
 XDPC np vbpc np vdd sg13_lv_pmos w=11.25u l=0.5u ng=9     $ channel charge of nine starving units
-XDPS np vdd vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=9      $ nine switch sources
-XDNJ nn vss vss vss sg13_lv_nmos w=9u l=0.5u ng=9
-XDNC nn vbnc nn vss sg13_lv_nmos w=4.5u l=0.5u ng=9
-XDNS nn vss vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9
+XDPS np vdd vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=9      $ nine switch sources, gate off
+XDNJ nn vss vss vss sg13_lv_nmos w=9u l=0.5u ng=9        $ as on np
+XDNC nn vbnc nn vss sg13_lv_nmos w=4.5u l=0.5u ng=9      $ quarter width matched the triode charge
+XDNS nn vss vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9     $ nine switch sources, gate off
 
 * output node
-XDPO out vdd vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=9     $ nine switch drains, trimmed
-XDNO out vss vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9
+XDPO out vdd vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=9     $ nine switch drains, gate off
+XDNO out vss vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9    $ nine switch drains, gate off
 XDPG vdd out vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=9     $ gates of nine next switches
-XDNG vss out vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9
+XDNG vss out vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9    $ gates of nine next switches
 Cw out vss 1.5f                                           $ estimated wire load
 .ends pescal_array_cell
 
@@ -30,14 +30,14 @@ Cw out vss 1.5f                                           $ estimated wire load
 * Ten units in parallel. Five starving units a side sit on the coarse lines, five
 * on the fine lines. The NMOS gates come in as ports so that stage one can be gated.
 .subckt pescal_array_stage in out tap vbpc vbpf gnc gnf vdd vss
-XMPC np vbpc vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMPF np vbpf vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMPW out in np vdd sg13_lv_pmos w=3u l=0.13u ng=10
-XMNW out in nn vss sg13_lv_nmos w=1.5u l=0.13u ng=10
-XMNC nn gnc vss vss sg13_lv_nmos w=10u l=0.5u ng=5
-XMNF nn gnf vss vss sg13_lv_nmos w=10u l=0.5u ng=5
+XMPC np vbpc vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5       $ five units, 5u each for speed at ss
+XMPF np vbpf vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5       $ five fine units
+XMPW out in np vdd sg13_lv_pmos w=3u l=0.13u ng=10        $ ten 0.3u switches, small load on the previous node
+XMNW out in nn vss sg13_lv_nmos w=1.5u l=0.13u ng=10      $ ten minimum switches
+XMNC nn gnc vss vss sg13_lv_nmos w=10u l=0.5u ng=5        $ five units, 2u each for speed at ss
+XMNF nn gnf vss vss sg13_lv_nmos w=10u l=0.5u ng=5        $ five fine units
 XMTN tap out vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    $ same tap inverter as a line cell
-XMTP tap out vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMTP tap out vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1    $ minimum size
 Cw out vss 1.5f                                           $ estimated wire load
 .ends pescal_array_stage
 
@@ -49,14 +49,14 @@ Cw out vss 1.5f                                           $ estimated wire load
 * Line V-to-I, its bleeder and the line diodes. The V-to-I PMOS sits in its own well
 * tied to its source to avoid body effect.
 XRL vdd sl vss rppd w=0.5u l=115u                         $ 60k degeneration sets the line gain
-XMVL lvbn vctrl sl sl sg13_lv_pmos w=8u l=1u ng=4
+XMVL lvbn vctrl sl sl sg13_lv_pmos w=8u l=1u ng=4         $ wide, so the resistor sets the gain
 XMBL lvbn vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1     $ bleeder keeps the line alive at vctrl = VDD
 XMDNL lvbn lvbn vss vss sg13_lv_nmos w=1.5u l=4u ng=1     $ long diode for matching at low current
-XMMNL lvbp lvbn vss vss sg13_lv_nmos w=1.5u l=4u ng=1
-XMDPL lvbp lvbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1
+XMMNL lvbp lvbn vss vss sg13_lv_nmos w=1.5u l=4u ng=1     $ 1:1 into the PMOS diode
+XMDPL lvbp lvbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1       $ sets the PMOS unit current near the NMOS one
 
 * copy of the V-to-I into the ring diodes, so the filters stay out of the DLL loop
-XRR vdd sr vss rppd w=0.5u l=115u
+XRR vdd sr vss rppd w=0.5u l=115u                         $ copies of the line devices
 XMVR vbn vctrl sr sr sg13_lv_pmos w=8u l=1u ng=4
 XMBR vbn vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
 XMDNR vbn vbn vss vss sg13_lv_nmos w=1.5u l=4u ng=1
@@ -88,7 +88,7 @@ XMEN vss n16 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * TAPS
 * Cell outputs alternate in polarity. Odd taps are the tap inverter outputs, even
 * taps get a second inverter, so every tap has the polarity of ref.
-XMT2N tap2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMT2N tap2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ 2x, drives a flop or the PFD
 XMT2P tap2 t2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMT4N tap4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMT4P tap4 t4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
@@ -108,15 +108,15 @@ XMT16P tap16 t16 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 * ENABLE
 * en low cuts the NMOS gates of stage one and pulls its output high, which stops
 * the ring with no contention (odd nodes high, even nodes low).
-XMEI enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMEI enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      $ small, static
 XMEIP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMGCN vbnc en g1c vss sg13_lv_nmos w=2u l=0.13u ng=2       $ wide gates keep the kickback of stage one small
 XMGCP vbnc enb g1c vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMGCD g1c enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMGCD g1c enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1     $ holds the gates low, no current
 XMGFN vbnf en g1f vss sg13_lv_nmos w=2u l=0.13u ng=2
 XMGFP vbnf enb g1f vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMGFD g1f enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMEU r1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMEU r1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       $ small, so its drain barely loads node one
 
 * RING
 XS1 r5 r1 q1 vbpc vbpf g1c g1f vdd vss pescal_array_stage
@@ -131,7 +131,7 @@ XS5 r4 r5 q5 vbpc vbpf vbnc vbnf vdd vss pescal_array_stage
 * from the tap of stage five and the other taps see the buffer's input as a load.
 XMBN ring q5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1      $ drives the output buffer input of about 10 fF
 XMBP ring q5 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
-XMQ1N vss q1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMQ1N vss q1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1     $ same gate load as the buffer
 XMQ1P vdd q1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
 XMQ2N vss q2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMQ2P vdd q2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1

@@ -8,10 +8,33 @@ xdiodetop ibias ibias diodemid vss sg13_lv_nmos w=18u l=1u ng=1  $ self-cascode 
 xdiodebot diodemid ibias vss vss sg13_lv_nmos w=3u l=4u ng=1  $ 2.5 uA unit, L 4u for matching
 
 * PMOS BIAS
-xpmirrortop pbias ibias pmirrormid vss sg13_lv_nmos w=18u l=1u ng=1  $ copy of the unit
-xpmirrorbot pmirrormid ibias vss vss sg13_lv_nmos w=3u l=4u ng=1  $ copy of the unit
-xpdiodetop pbias pbias pdiodemid vdd sg13_lv_pmos w=40u l=1u ng=2  $ self-cascode top, W/L 40
-xpdiodebot pdiodemid pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1  $ one unit, weak inversion for 0.2 V headroom
+* pbias carries over 4 pF of source gate. Four units in this branch bring its time constant
+* from about 150 ns to about 50 ns, so what the start-up leaves over is gone within 300 ns.
+xpmirrortop pbias ibias pmirrormid vss sg13_lv_nmos w=72u l=1u ng=4  $ four units
+xpmirrorbot pmirrormid ibias vss vss sg13_lv_nmos w=12u l=4u ng=4  $ four units
+xpdiodetop pbias pbias pdiodemid vdd sg13_lv_pmos w=160u l=1u ng=8  $ self-cascode top, four units
+xpdiodebot pdiodemid pbias vdd vdd sg13_lv_pmos w=40u l=4u ng=4  $ four units, weak inversion for 0.2 V headroom
+
+* START-UP
+* After a supply ramp ibias lags behind its resistor and pbias is carried up to VDD by the source
+* gates, so without help the pump gives no current for about 1 us. These branches charge ibias and
+* pull pbias down, and turn off once the bias is close. The check and compare copies then draw about 3 uA.
+xcheckres vdd refcheck vss rppd w=0.5u l=66.3u b=9  $ copy of xref
+xchecktop refcheck ibias checkmid vss sg13_lv_nmos w=18u l=1u ng=1  $ one unit against the copy
+xcheckbot checkmid ibias vss vss sg13_lv_nmos w=3u l=4u ng=1  $ one unit
+xcharge vdd refcheck ibias vss sg13_lv_nmos w=3u l=0.5u ng=1  $ follower, stops a threshold short of the unit
+xreadysense ibiasok refcheck vss vss sg13_lv_nmos w=0.15u l=2u ng=1  $ trips near 90% of the unit
+xreadyload ibiasok vss vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1  $ weak pull-up
+xtrim ibias ibiasok vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1  $ about 1.4 uA, small so the slow check cannot overshoot
+xsensetop pbiasok pbias sensemid vdd sg13_lv_pmos w=10u l=1u ng=1  $ quarter unit
+xsensebot sensemid pbias vdd vdd sg13_lv_pmos w=2.5u l=4u ng=1  $ quarter unit
+xcomparetop pbiasok ibias comparemid vss sg13_lv_nmos w=3.6u l=1u ng=1  $ 0.8 of a quarter unit
+xcomparebot comparemid ibias vss vss sg13_lv_nmos w=0.6u l=4u ng=1  $ 0.8 of a quarter unit
+xhold pbiasok refcheck vss vss sg13_lv_nmos w=0.15u l=8u ng=1  $ keeps the kick on while ibias starts; long so it leaks little at ff
+xsoftkick pbias pbiasok vss pbias sg13_lv_pmos w=1u l=0.5u ng=1  $ own well, fades as pbias nears its level
+xkickinvp pbiaskick pbiasok vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1  $ minimum
+xkickinvn pbiaskick pbiasok vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1  $ minimum
+xhardkick pbias pbiaskick vss vss sg13_lv_nmos w=0.15u l=8u ng=1  $ about 3 uA, for ss where xsoftkick runs out of Vsg
 
 * SOURCE AND SINK
 * Both are self-cascodes: a long bottom device under a wide top device on the same gate. That keeps

@@ -7,6 +7,15 @@ xbiasnbot biasnmid ibias vss vss sg13_lv_nmos w=1.5u l=4u ng=1  $ half unit
 xbiasptop pbias pbias biaspmid vdd sg13_lv_pmos w=20u l=1u ng=1  $ half of the PMOS unit
 xbiaspbot biaspmid pbias vdd vdd sg13_lv_pmos w=5u l=4u ng=1  $ half of the PMOS unit
 
+* START-UP
+* pbias rides up with the supply ramp and the 1 uA branch needs hundreds of ns to pull it back.
+* The kick runs until a quarter-unit copy of the tail passes 0.8 of a quarter-unit NMOS copy.
+xsensetop biasok pbias sensemid vdd sg13_lv_pmos w=10u l=1u ng=1  $ quarter unit
+xsensebot sensemid pbias vdd vdd sg13_lv_pmos w=2.5u l=4u ng=1  $ quarter unit
+xcomparetop biasok ibias comparemid vss sg13_lv_nmos w=3.6u l=1u ng=1  $ 0.8 of a quarter unit
+xcomparebot comparemid ibias vss vss sg13_lv_nmos w=0.6u l=4u ng=1  $ 0.8 of a quarter unit
+xkick pbias biasok vss pbias sg13_lv_pmos w=1u l=0.5u ng=1  $ own well, fades as pbias nears its level
+
 * NMOS PAIR, PMOS MIRROR
 * Each pair covers one end of the pump's output range and both sum into out, so the input range
 * runs from 0.2 V to VDD - 0.2 V at 1.08 V.
