@@ -18,7 +18,7 @@ xbuf in ref vddbuf 0 pescal_inbuf
 * delay line input.
 cwire ref 0 30f  $ estimated wire load, delay line input included
 xpfddll ref 0 vddload up1 upb1 dn1 dnb1 vddload 0 pescal_pfd
-xpfdpll ref 0 vddload up2 upb2 dn2 dnb2 vddload 0 pescal_pfd
+xpfdpll ref 0 vddload up2 upb2 dn2 dnb2 vddload 0 pescal_pfd_pll
 xseqbuf seqref ref vddload 0 sg13g2_buf_2
 
 * START STATE

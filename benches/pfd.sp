@@ -6,25 +6,30 @@ vpfda vdda 0 {vdd}
 vpfdb vddb 0 {vdd}
 vpfdc vddc 0 {vdd}
 vpfdd vddd 0 {vdd}
+vpfde vdde 0 {vdd}
 
 * CLOCK SOURCES
 * 50 ps edges into kit inverters, so each pulse source is written inverted.
 * ref edges at 5 ns + k 10 ns; fb edges 3 ns earlier (fbearly), 3 ns later (fblate),
-* 30 ps later (fbnear) or 30 ps earlier (fbahead). rst is high until 20 ns.
+* 30 ps later (fbnear), 30 ps earlier (fbahead) or 1 ns later (fbdiv, the divider's first
+* edge after its release). rst is high until 20 ns.
 vrefs refs 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
 vfbearlys fbearlys 0 pulse({vdd} 0 2n 50p 50p 4.95n 10n)
 vfblates fblates 0 pulse({vdd} 0 8n 50p 50p 4.95n 10n)
 vfbnears fbnears 0 pulse({vdd} 0 5.03n 50p 50p 4.95n 10n)
 vfbaheads fbaheads 0 pulse({vdd} 0 4.97n 50p 50p 4.95n 10n)
+vfbdivs fbdivs 0 pulse({vdd} 0 6n 50p 50p 4.95n 10n)
 vrsts rsts 0 pwl(0 0 20n 0 20.05n {vdd})
 xdrvrefa refa refs vdd 0 sg13g2_inv_1
 xdrvrefb refb refs vdd 0 sg13g2_inv_1
 xdrvrefc refc refs vdd 0 sg13g2_inv_1
 xdrvrefd refd refs vdd 0 sg13g2_inv_1
+xdrvrefe refe refs vdd 0 sg13g2_inv_1
 xdrvfbearly fbearly fbearlys vdd 0 sg13g2_inv_1
 xdrvfblate fblate fblates vdd 0 sg13g2_inv_1
 xdrvfbnear fbnear fbnears vdd 0 sg13g2_inv_1
 xdrvfbahead fbahead fbaheads vdd 0 sg13g2_inv_1
+xdrvfbdiv fbdiv fbdivs vdd 0 sg13g2_inv_1
 xdrvrst rst rsts vdd 0 sg13g2_inv_1
 
 * DETECTORS
@@ -33,6 +38,8 @@ xpfda refa fbearly rst upa upba dna dnba vdda 0 pescal_pfd
 xpfdb refb fblate rst upb upbb dnb dnbb vddb 0 pescal_pfd
 xpfdc refc fbnear rst upc upbc dnc dnbc vddc 0 pescal_pfd
 xpfdd refd fbahead rst upd upbd dnd dnbd vddd 0 pescal_pfd
+* e: the PLL's detector, ref leads by 1 ns from the first edge after reset
+xpfde refe fbdiv rst upe upbe dne dnbe vdde 0 pescal_pfd_pll
 
 * PUMPS AND FILTERS AS LOADS
 * c drives the 20 uA pump as in the DLL, the others the 40 uA pump as in the PLL.
@@ -40,15 +47,17 @@ xcpa upa upba dna dnba outa biasa vdd 0 pescal_cp icp=40u
 xcpb upb upbb dnb dnbb outb biasb vdd 0 pescal_cp icp=40u
 xcpc upc upbc dnc dnbc outc biasc vdd 0 pescal_cp icp=20u
 xcpd upd upbd dnd dnbd outd biasd vdd 0 pescal_cp icp=40u
+xcpe upe upbe dne dnbe oute biase vdd 0 pescal_cp icp=40u
 xlfa outa 0 0 pescal_dll_lf
 xlfb outb 0 0 pescal_dll_lf
 xlfc outc 0 0 pescal_dll_lf
 xlfd outd 0 0 pescal_dll_lf
-.ic v(outa)={vdd/2} v(outb)={vdd/2} v(outc)={vdd/2} v(outd)={vdd/2}
+xlfe oute 0 0 pescal_dll_lf
+.ic v(outa)={vdd/2} v(outb)={vdd/2} v(outc)={vdd/2} v(outd)={vdd/2} v(oute)={vdd/2}
 
 .control
 set num_threads=1
-save half upa dna upb dnb upc dnc upd dnd outc outd i(vpfdc) i(vpfdd)
+save half upa dna upb dnb upc dnc upd dnd upe dne outc outd i(vpfdc) i(vpfdd)
 tran 2p 160n 0 10p
 
 * RESET PULSE, REF LEADS 30 PS
@@ -116,7 +125,28 @@ if b_dn_rise > 28n
     end
   end
 end
-let pairing_ok = a_ok * b_ok
+* START PAIRING, PLL DETECTOR
+* The ref edge at 25 ns pairs with the divider's first edge at 26 ns: up for 1 ns plus the
+* reset pulse, dn for the reset pulse alone.
+meas tran e_up_rise when v(upe)=v(half) rise=1 from=20n
+meas tran e_up_fall when v(upe)=v(half) fall=1 from=20n
+meas tran e_dn_rise when v(dne)=v(half) rise=1 from=20n
+meas tran e_dn_fall when v(dne)=v(half) fall=1 from=20n
+let e_up_ps = (e_up_fall-e_up_rise)*1e12
+let e_dn_ps = (e_dn_fall-e_dn_rise)*1e12
+let e_ok = 0
+if e_up_rise > 25n
+  if e_up_rise < 25.5n
+    if abs(e_up_ps-e_dn_ps-1000) < 150
+      let e_ok = 1
+    end
+  end
+end
+echo "pll_first_up_ps = $&e_up_ps"
+echo "pll_first_dn_ps = $&e_dn_ps"
+echo "pairing_pll = $&e_ok"
+
+let pairing_ok = a_ok * b_ok * e_ok
 echo "pairing_fb_first = $&a_ok"
 echo "dn_extra_ps_fb_first = $&a_extra"
 echo "pairing_ref_first = $&b_ok"

@@ -60,9 +60,33 @@ xrstb rst rstb vdd vss pescal_pfd_inv
 xclrref bothlate enable clrref vdd vss pescal_pfd_nand2
 xclrfb bothlate rstb clrfb vdd vss pescal_pfd_nand2
 
+xdrivers qref qfb up upb dn dnb vdd vss pescal_pfd_outputs
+.ends pescal_pfd
+
+* PLL detector
+* No start latch: the divider is released on a reference edge and its first edge follows about
+* 1 ns later, so that reference edge must count. Both flops are released by rst alone.
+.subckt pescal_pfd_pll ref fb rst up upb dn dnb vdd vss
+
+* FLOPS
+xrefflop ref clr qref vdd vss pescal_pfd_flop
+xfbflop fb clr qfb vdd vss pescal_pfd_flop
+
+* RESET PATH
+xboth qref qfb both vdd vss pescal_pfd_nand2
+xdelay1 both d1 vdd vss pescal_pfd_inv
+xdelay2 d1 bothlate vdd vss pescal_pfd_inv
+xrstb rst rstb vdd vss pescal_pfd_inv
+xclr bothlate rstb clr vdd vss pescal_pfd_nand2
+xclrload bothlate rstb clrload vdd vss pescal_pfd_nand2  $ dummy, keeps the DLL detector's load on bothlate and rstb
+
+xdrivers qref qfb up upb dn dnb vdd vss pescal_pfd_outputs
+.ends pescal_pfd_pll
+
 * PUMP DRIVERS
 * The pass gates match the extra inverter on the asserted outputs, so each complement crosses its
 * output near mid-rail.
+.subckt pescal_pfd_outputs qref qfb up upb dn dnb vdd vss
 xupa qref upn vdd vss pescal_pfd_inv
 xupo upn up vdd vss pescal_pfd_drive
 xuppass qref upbn vdd vss pescal_pfd_pass
@@ -71,8 +95,7 @@ xdna qfb dnn vdd vss pescal_pfd_inv
 xdno dnn dn vdd vss pescal_pfd_drive
 xdnpass qfb dnbn vdd vss pescal_pfd_pass
 xdnbo dnbn dnb vdd vss pescal_pfd_drive
-
-.ends pescal_pfd
+.ends pescal_pfd_outputs
 
 * Switch gate driver
 .subckt pescal_pfd_drive a y vdd vss

@@ -3,7 +3,7 @@
 
 * PHASE-LOCKED LOOP
 .subckt pescal_pll ref div pll_rst vtune vdd vss
-xpfd ref div pll_rst up upb dn dnb vdd vss pescal_pfd
+xpfd ref div pll_rst up upb dn dnb vdd vss pescal_pfd_pll
 xcp up upb dn dnb cp ibias vdd vss pescal_cp icp=40u
 xfilter cp vtune pll_rst vdd vss pescal_pll_lf
 ccp cp vss 20f  $ estimated wire load

@@ -175,7 +175,7 @@ xdrvfbdll fbdll fbs vdd 0 sg13g2_inv_1
 xdrvrst rst rsts vdd 0 sg13g2_inv_1
 
 * DETECTORS, PUMPS AND FILTERS
-xpfdpll refpll fbpll rst uppll upbpll dnpll dnbpll vddpll 0 pescal_pfd
+xpfdpll refpll fbpll rst uppll upbpll dnpll dnbpll vddpll 0 pescal_pfd_pll
 xcppll uppll upbpll dnpll dnbpll cp biaspll vdd 0 pescal_cp icp=40u
 xlfpll cp vtune rstlf vdd 0 pescal_pll_lf
 xpfddll refdll fbdll rst updll upbdll dndll dnbdll vdddll 0 pescal_pfd
