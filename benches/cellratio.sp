@@ -40,6 +40,10 @@ Xl15 l15 tap15 vdd 0 sg13g2_inv_1
 Xl16 l16 tap16 vdd 0 sg13g2_inv_1
 Xlring lring ring vdd 0 sg13g2_inv_2
 
+* INTEGRATION
+* Trap at reltol 1e-4 is the accurate setting for a free-running ring; gear damps it.
+.option method=trap
+
 .control
 set num_threads=1
 save v(ref) v(tap16) v(ring) v(vdd)

@@ -20,19 +20,42 @@ vload vload 0 {vdd}
 xtree tree clk_out vload 0 sg13g2_buf_16
 ctree tree 0 50f  $ estimated wire load of the clock tree input
 
-.tran 20p 1.4u
+* INTEGRATION
+* The loops set the frequency, so trap at reltol 1e-3 serves here. The open-loop frequency
+* testbenches keep the accurate setting.
+.option method=trap reltol=1e-3
+.tran 50p 1.4u
 
 .control
 set num_threads=1
-save v(clk_out) v(xtop.vtune) v(xtop.fast) v(xtop.vco_en) v(xtop.vbpc) v(xtop.vbnc) i(vdd)
+save v(clk_out) v(xtop.vtune) v(xtop.fast) v(xtop.div_rst) v(xtop.vbn) v(xtop.vbnc) v(xtop.vbp)
++ v(xtop.vbpc) v(xtop.xpll.up) v(xtop.xpll.dn) v(xtop.vctrl) v(xtop.tap1) v(xtop.tap6) v(xtop.tap10)
++ v(xtop.tap15) v(xtop.tap16) v(xtop.div) v(xtop.dll_rst) v(xtop.vco_en) i(vdd)
 run
 let idd = -i(vdd)
 let vtune = v(xtop.vtune)
 let fast = v(xtop.fast)
+let div_rst = v(xtop.div_rst)
+let vbn = v(xtop.vbn)
+let vbnc = v(xtop.vbnc)
+let vbp = v(xtop.vbp)
+let vbpc = v(xtop.vbpc)
+let up = v(xtop.xpll.up)
+let dn = v(xtop.xpll.dn)
+let vctrl = v(xtop.vctrl)
+let tap1 = v(xtop.tap1)
+let tap6 = v(xtop.tap6)
+let tap10 = v(xtop.tap10)
+let tap15 = v(xtop.tap15)
+let tap16 = v(xtop.tap16)
+let div = v(xtop.div)
+let dll_rst = v(xtop.dll_rst)
+let vco_en = v(xtop.vco_en)
 let clk_out = v(clk_out)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata lock.txt clk_out vtune idd fast
+wrdata lock.txt clk_out vtune idd fast div_rst vbn vbnc vbp vbpc up dn vctrl tap1 tap6 tap10 tap15
++ tap16 div dll_rst vco_en
 .endc
 .end

@@ -12,10 +12,10 @@ XMTP tap out vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1    $ minimum size
 
 * internal nodes
 XDPJ np vdd vdd vdd sg13_lv_pmos w=22.5u l=0.5u ng=9      $ half of nine starving drains, gate off
-XDPC np vbpc np vdd sg13_lv_pmos w=11.25u l=0.5u ng=9     $ channel charge of nine starving units
+XDPC np vbp np vdd sg13_lv_pmos w=11.25u l=0.5u ng=9     $ channel charge of nine starving units
 XDPS np vdd vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=9      $ nine switch sources, gate off
 XDNJ nn vss vss vss sg13_lv_nmos w=9u l=0.5u ng=9        $ as on np
-XDNC nn vbnc nn vss sg13_lv_nmos w=4.5u l=0.5u ng=9      $ quarter width matched the triode charge
+XDNC nn vbn nn vss sg13_lv_nmos w=4.5u l=0.5u ng=9      $ quarter width matched the triode charge
 XDNS nn vss vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9     $ nine switch sources, gate off
 
 * output node
@@ -48,20 +48,20 @@ Cw out vss 1.5f                                           $ estimated wire load
 * REPLICA BIAS
 * Line V-to-I, its bleeder and the line diodes. The V-to-I PMOS sits in its own well
 * tied to its source to avoid body effect.
-XRL vdd sl vss rppd w=0.5u l=115u                         $ 60k degeneration sets the line gain
+XRL vdd sl vss rppd w=0.5u l=96u                          $ 50k, puts vctrl at lock near mid-supply at tt
 XMVL lvbn vctrl sl sl sg13_lv_pmos w=8u l=1u ng=4         $ wide, so the resistor sets the gain
 XMBL lvbn vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1     $ bleeder keeps the line alive at vctrl = VDD
-XMDNL lvbn lvbn vss vss sg13_lv_nmos w=1.5u l=4u ng=1     $ long diode for matching at low current
-XMMNL lvbp lvbn vss vss sg13_lv_nmos w=1.5u l=4u ng=1     $ 1:1 into the PMOS diode
-XMDPL lvbp lvbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1       $ sets the PMOS unit current near the NMOS one
+XMDNL lvbn lvbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1     $ a copy of the NMOS unit, so it tracks over corners
+XMMNL lvbp lvbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1     $ 1:1 into the PMOS diode
+XMDPL lvbp lvbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1     $ a copy of the PMOS unit
 
 * copy of the V-to-I into the ring diodes, so the filters stay out of the DLL loop
-XRR vdd sr vss rppd w=0.5u l=115u                         $ copies of the line devices
+XRR vdd sr vss rppd w=0.5u l=96u                          $ copies of the line devices
 XMVR vbn vctrl sr sr sg13_lv_pmos w=8u l=1u ng=4
 XMBR vbn vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
-XMDNR vbn vbn vss vss sg13_lv_nmos w=1.5u l=4u ng=1
-XMMNR vbp vbn vss vss sg13_lv_nmos w=1.5u l=4u ng=1
-XMDPR vbp vbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1
+XMDNR vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+XMMNR vbp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+XMDPR vbp vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
 
 * LINE
 XC1 ref n1 tap1 lvbp lvbn vbpc vbnc vdd vss pescal_array_cell

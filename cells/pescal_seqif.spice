@@ -34,7 +34,9 @@ aout [d_dll_rst d_div_rst d_pll_rst d_fast d_vco_en d_locked] [dll_rst_a div_rst
 + vco_en_a locked_a] seq_dac
 
 * Delays stand for a flop's clock-to-output; the kit's 1 ns defaults would shift every edge.
-.model seq_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+* One threshold at mid-supply: between two thresholds the bridge passes x, and Verilog counts
+* 0 to x and x to 1 as two rising edges, so every counter ran at twice the reference rate.
+.model seq_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pescal_seq.vvp"] delay=100p
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 

@@ -13,7 +13,7 @@ ccp cp vss 20f  $ estimated wire load
 .subckt pescal_dll ref tap16 dll_rst vctrl vdd vss
 * The line is short while its output leads, so the detector's dn raises vctrl.
 xpfd ref tap16 dll_rst up upb dn dnb vdd vss pescal_pfd
-xcp dn dnb up upb vctrl ibias vdd vss pescal_cp icp=20u
+xcp dn dnb up upb vctrl ibias vdd vss pescal_cp icp=40u  $ per-cycle gain near 0.25 on the line at lock
 xfilter vctrl dll_rst vss pescal_dll_lf
 cvctrl vctrl vss 10f  $ estimated wire load
 .ends pescal_dll

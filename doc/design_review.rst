@@ -90,8 +90,8 @@ fix and the run that covers each case, with what that run shows now.
      - minor
      - CI budget of 50 minutes; the clock-tree buffer is on its own supply source in every
        testbench.
-     - Load buffer on its own source in the lock and DLL testbenches: done. CI wall time:
-       At tt the ratio is 1.042 (4.2% off, cellratio testbench, schematic); the other corners are not run in the testbench yet, and scratch runs put them 6% low to 17% high, so the dummies are still being sized.0
+     - Load buffer on its own source in the lock and DLL testbenches: done. CI wall time is
+       printed by the CI script.
    * - SR-1
      - The phase-noise estimate leaves out noise folding, so a ring's white noise reads 10 dB
        low and its jitter share 3.2 times low.
@@ -116,3 +116,101 @@ fix and the run that covers each case, with what that run shows now.
      - tools/pll_filter.py (model): worst settling 640 ns against 680 ns, over Kfine x0.7 to
        x1.3 and each passive +-10%. The slow-corner lock run with the ring offset by 8% is not
        run yet.
+
+Review of the first whole circuit
+---------------------------------
+
+The landed netlists, testbenches and one whole CI run were read again, with small AC runs of the
+array and its bias at tt. Figures are from the schematic unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result now
+   * - RV-1
+     - After a supply ramp the DLL pump's bias stays off for about 1 us, so in CI's lock runs
+       the line never locked and the ring never started.
+     - rows 1, 4, 7
+     - Start-up branches in the pump and its dump buffer that switch off near the unit
+       current. RESET holds dll_rst for 12 reference cycles after the synchroniser.
+     - cp testbench, up current after the ramp: 127% at 100 ns and 104% at 200 ns at tt; the
+       other corners are not rerun with it yet. dll testbench at tt, dll_start 0: the line
+       locks. Sequencer bench: met with the longer RESET.
+   * - RV-2
+     - The lock run took about 30 CPU minutes for 1.4 us with the ring never started.
+     - CI
+     - The lock and dll testbenches run trap at reltol 1e-3 with a 50 ps step limit. The
+       open-loop frequency testbenches (pretune, cellratio) run trap at reltol 1e-4.
+     - dll at tt, dll_start 0: 1.0113 periods in 4.2 CPU minutes (trap 1e-3) against 1.0142
+       in 11.9 (gear 1e-4). Lock run at tt: 16 to 25 CPU minutes. The lock time against the
+       accurate setting is not compared yet, since the circuit has not locked.
+   * - RV-3
+     - A failing measure served as the too-slow flag of the bisections, and the 14 ns ring
+       window held too few edges below 0.86 GHz.
+     - rows 2, 3
+     - The bisection first checks that tap16 switches at all; ring windows are 20 ns.
+     - cellratio and pretune print at tt. The other corners are not rerun yet.
+   * - RV-4
+     - The unit ran at about a third of its budget near weak inversion, the diodes were long
+       devices at a tenth of the unit current, and the lock point sat near the end of the
+       V-to-I's range (line gain 38 to 131 ns/V, cell ratio 0.87 to 1.32 over corners).
+     - rows 2, 3, pll_pm
+     - First step: every line and ring-copy diode is a copy of its unit and the V-to-I
+       resistor is 50 kohm, so vctrl locks near mid-supply. Dummies and fine branch over the
+       four corners are the next step.
+     - cellratio at tt (39 kohm): vctrl 0.677 V, line gain 29.4 ns/V, ratio 1.054, ring
+       1.686 GHz. dll at tt (50 kohm): vctrl about 0.52 V at lock. Corners not run yet.
+   * - RV-5
+     - The PLL's detector carried the DLL's start latch and answered the divider's release
+       with a 9 ns dn pulse where a 1 ns up pulse is right.
+     - row 1
+     - The PLL has its own detector without the latch (pescal_pfd_pll).
+     - pfd testbench at tt: first up pulse 1368 ps, dn 349 ps (pairing_pll 1). The lock
+       testbench prints the first pump pulse after div_rst.
+   * - RV-6
+     - With fast high the 10 pF filters sat behind the ring diodes' 30 to 45 kohm, so the
+       coarse lines lagged vctrl by about 1 us.
+     - row 1
+     - The ring diodes now carry the unit current (about 4 kohm) and the filters are 2 pF
+       behind 1 Mohm (80 kHz).
+     - Lock testbench at tt: the coarse lines stay within 1 mV (NMOS) and 4 mV (PMOS) of the
+       ring diodes' nodes at release.
+   * - RV-7
+     - The fine lines lagged vtune by 47 and 106 deg at 5 MHz inside the PLL loop.
+     - pll_pm, rows 1, 6
+     - The fine diodes are ring units at the unit current.
+     - No AC run of the fine lines yet; listed.
+   * - RV-8
+     - Line gain and bias poles far from the model's: per-cycle gain up to 1.7 and bias poles
+       of 17 and 43 ns.
+     - dll_pm, row 4
+     - As RV-4; the DLL pump runs at 40 uA for a per-cycle gain near 0.25.
+     - dll testbench at tt: no overshoot past the tap window, 1.0113 periods. The model's
+       parameters are not updated yet.
+   * - RV-9
+     - The line's dummies had their gates on the ring's coarse lines and kicked them at every
+       line edge.
+     - ripple, rows 5, 6
+     - Their gates are on the line's own bias lines.
+     - Lock testbench prints vbnc and vbpc peak-to-peak after lock; not measured yet.
+   * - RV-10
+     - The fine branch alone gave about -74.5 dBc/Hz at 1 MHz.
+     - row 5
+     - Not mended yet: the fine branch still drives half of each stage.
+     - pnoise testbench shares; listed.
+   * - RV-11
+     - The lock testbench's supply current leaves out the sequencer.
+     - row 7
+     - Not mended yet.
+     - Listed in signoff/pending.
+   * - RV-12
+     - The model bench's block decks are text inside Python, and a nominal fallback let it
+       print figures on stand-in parameters.
+     - rows 6, pll_pm, dll_pm
+     - Not mended yet.
+     - Listed in signoff/pending.

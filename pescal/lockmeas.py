@@ -64,7 +64,58 @@ def measure(waves, release):
     stop = after + WINDOW_CYCLES * REF_PERIOD
     idd, _ = window_stats(time, column(waves, "idd"), after, stop)
     _, ripple = window_stats(time, column(waves, "vtune"), after, stop)
-    return {"t_lock_ns": t_lock * 1e9, "idd_ma": idd * 1e3, "ripple_mv": ripple * 1e3}
+    figures = {"t_lock_ns": t_lock * 1e9, "idd_ma": idd * 1e3, "ripple_mv": ripple * 1e3}
+    for line in ("vbnc", "vbpc"):
+        if line in waves:
+            _, line_ripple = window_stats(time, column(waves, line), after, stop)
+            figures[f"{line}_ripple_mv"] = line_ripple * 1e3
+    return figures
+
+
+def pulse_widths(time, value, start, stop):
+    """Width of every high pulse that rises between start and stop."""
+    level = np.max(value) / 2
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        after = falls[falls > rise]
+        if len(after) == 0:
+            raise MeasureError("a pump pulse does not end within the run")
+        widths.append(after[0] - rise)
+    return np.array(widths)
+
+
+def first_pump_pulse(waves, span=REF_PERIOD):
+    """Net first PLL pump pulse after div_rst falls: up width less dn width (positive speeds the ring)."""
+    time = column(waves, "time")
+    div_rst = column(waves, "div_rst")
+    falls = crossings(time, div_rst, np.max(div_rst) / 2, rising=False)
+    if len(falls) == 0:
+        raise MeasureError("div_rst never falls")
+    up = column(waves, "up")
+    dn = column(waves, "dn")
+    level = max(np.max(up), np.max(dn)) / 2
+    starts = np.concatenate([crossings(time, up, level, True), crossings(time, dn, level, True)])
+    starts = starts[starts > falls[-1]]
+    if len(starts) == 0:
+        raise MeasureError("no pump pulse after div_rst falls")
+    first = starts.min()
+    up_width = pulse_widths(time, up, first - 1e-12, first + span / 2)
+    dn_width = pulse_widths(time, dn, first - 1e-12, first + span / 2)
+    return float(up_width.sum() - dn_width.sum())
+
+
+def release_offsets(waves):
+    """Coarse lines against the ring diodes' own nodes when fast falls, in volts."""
+    time = column(waves, "time")
+    fast = column(waves, "fast")
+    falls = crossings(time, fast, np.max(fast) / 2, rising=False)
+    if len(falls) == 0:
+        raise MeasureError("fast never falls")
+    at = falls[0] - 1e-9
+    return {side: float(np.interp(at, time, column(waves, f"vb{side}c")) - np.interp(at, time, column(waves, f"vb{side}")))
+            for side in ("n", "p")}
 
 
 def release_frequency(waves, delay=20e-9, span=10e-9):
@@ -89,10 +140,19 @@ def main():
 
     path = args.waves or run_dir() / "lock.txt"
     waves = read_wrdata(path)
-    figures = measure(waves, args.release_ns * 1e-9)
+
+    # Start-up figures first, so they are printed even when the lock time fails
+    start = {}
     if "fast" in waves:
-        figures["f_release_ghz"] = release_frequency(waves) / 1e9
-    report(figures)
+        start["f_release_ghz"] = release_frequency(waves) / 1e9
+    if "div_rst" in waves:
+        start["first_pump_pulse_ns"] = first_pump_pulse(waves) * 1e9
+    if "vbn" in waves:
+        for side, offset in release_offsets(waves).items():
+            start[f"release_offset_{side}_mv"] = offset * 1e3
+    report(start)
+
+    report(measure(waves, args.release_ns * 1e-9))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module pescal_seq #(
-  parameter int RESET_CYCLES    = 4,
+  parameter int RESET_CYCLES    = 12,   // the DLL pump's bias needs about 100 ns after the supply
   parameter int ACQUIRE_CYCLES  = 48,   // timeout back to RESET
   parameter int PATTERN_CYCLES  = 4,    // right tap pattern in a row
   parameter int SETTLE_CYCLES   = 8,

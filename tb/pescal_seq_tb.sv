@@ -161,7 +161,7 @@ module pescal_seq_tb;
     // ZERO-PERIOD STATE REJECTED
     restart();
     pinned_delay = 0.05 * PERIOD;
-    cycles(4 + 48 + 6);
+    cycles(12 + 48 + 6);
     check(!vco_en, "a line near zero delay never reaches SETTLE");
     check(dll_rst, "acquisition times out back to RESET");
 

@@ -75,3 +75,49 @@ def test_missing_vector_fails():
     del waves["vtune"]
     with pytest.raises(MeasureError, match="vtune"):
         lockmeas.measure(waves, RELEASE)
+
+
+def pump_waves(up_first, vdd=1.2):
+    # div_rst falls at 300 ns; the first comparison is a 1.35 ns pulse on one side and a
+    # 0.35 ns reset pulse on the other, ten cycles later the same with the sides swapped.
+    time = np.arange(0, 500e-9, 10e-12)
+    lead = ((time > 305e-9) & (time < 306.35e-9)) | ((time > 406e-9) & (time < 406.35e-9))
+    lag = ((time > 306e-9) & (time < 306.35e-9)) | ((time > 405e-9) & (time < 406.35e-9))
+    up, dn = (lead, lag) if up_first else (lag, lead)
+    return {
+        "time": time,
+        "div_rst": np.where(time < 300e-9, vdd, 0.0),
+        "up": np.where(up, vdd, 0.0),
+        "dn": np.where(dn, vdd, 0.0),
+    }
+
+
+@pytest.mark.parametrize("up_first, net", [(True, 1.0e-9), (False, -1.0e-9)])
+def test_first_pump_pulse_sign_and_width(up_first, net):
+    assert lockmeas.first_pump_pulse(pump_waves(up_first)) == pytest.approx(net, abs=20e-12)
+
+
+def test_first_pump_pulse_without_release_fails():
+    waves = pump_waves(True)
+    waves["div_rst"] = np.full_like(waves["time"], 1.2)
+    with pytest.raises(MeasureError, match="div_rst never falls"):
+        lockmeas.first_pump_pulse(waves)
+
+
+def test_release_offsets_on_each_side():
+    waves = clock_waves(lambda t: np.full_like(t, 1.6e9))
+    waves["vbn"] = np.full_like(waves["time"], 0.50)
+    waves["vbnc"] = np.where(waves["time"] < 150e-9, 0.53, 0.50)
+    waves["vbp"] = np.full_like(waves["time"], 0.70)
+    waves["vbpc"] = np.where(waves["time"] < 150e-9, 0.68, 0.70)
+    offsets = lockmeas.release_offsets(waves)
+    assert offsets["n"] == pytest.approx(0.03, abs=1e-6)
+    assert offsets["p"] == pytest.approx(-0.02, abs=1e-6)
+
+
+def test_coarse_line_ripple_after_lock():
+    waves = clock_waves(step_at(0.05, RELEASE + 300e-9))
+    waves["vbnc"] = 0.5 + 0.4e-3 * np.sin(2 * np.pi * 100e6 * waves["time"])
+    figures = lockmeas.measure(waves, RELEASE)
+    assert figures["vbnc_ripple_mv"] == pytest.approx(0.8, rel=2e-2)
+    assert "vbpc_ripple_mv" not in figures

@@ -70,8 +70,26 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 ## DLL: the pump does not start after a supply ramp
 
 - What failed: in the first DLL run the line stayed at its minimum delay (0.42 periods at the end of the run at tt).
-- Cause: after the supply ramps up, the pump's PMOS bias sits at 1.11 V, so the source delivers almost nothing. With the supply at 1.2 V from the start the same circuit works.
-- Fix: not mended yet. The cause is being traced at the device level, and a start-up check goes into the pump testbench with the fix.
+- Cause: no second operating point, but slow bias nodes. After the ramp the pump's PMOS bias sits near VDD, carried up by over 4 pF of source gate, and it is pulled back by one 2.5 uA branch, so the pump gives under 1 uA for about 1 us.
+- Fix: start-up branches that charge ibias and pull pbias down, and switch off once a quarter-unit copy passes 0.8 of its NMOS twin, a four-unit PMOS bias branch, and a kick on the dump buffer's own bias. The cp testbench prints the up current 100 and 200 ns after the ramp (tt: 127% and 104% of the settled current).
+
+## DLL: overshoot past the tap window restarts the sequence
+
+- What failed: with the pump mended, the line at tt went from 0.39 to 1.06 periods in 23 cycles and on to about 1.1, so the tap pattern failed on two cycles and the sequencer restarted from RESET.
+- Cause: the unit ran at about a third of its budget, near weak inversion. The line diodes were long devices at a tenth of the unit current, so the bias nodes had poles of 17 and 43 ns (two to four reference cycles), and the V-to-I put the lock point near its end, with a line gain of 69 ns/V.
+- Fix: every diode of the line and of the ring copy is a copy of its unit (same W and L), so it carries the unit current and tracks it over corners, and the V-to-I resistor is 50 kohm. At tt the line locks at vctrl of about 0.52 V with no overshoot (dll testbench, dll_start 0).
+
+## DLL: slow acquisition after the re-centring
+
+- What failed: at tt the line took 15 cycles from its reset delay (0.64 periods) into the tap window and 37 cycles to within 1%, with the 20 uA pump.
+- Cause: a per-cycle gain of about 0.13 at lock (line gain times pump current over the 2 pF capacitor).
+- Fix: the DLL pump runs at 40 uA.
+
+## PLL detector: the start latch skips the release edge
+
+- What failed: the PLL's detector was the DLL's, with its start latch. It ignored the reference edge on which the divider is released and paired the divider's first edge with the next one, a 9 ns dn pulse where a 1 ns up pulse is right.
+- Cause: the latch suits the DLL, whose line output follows the reference edge that it must be compared with, but not the divider.
+- Fix: the PLL has its own detector (pescal_pfd_pll) whose flops are released by rst alone. The pfd testbench shows a first up pulse of 1368 ps against a 349 ps dn pulse at tt.
 
 ## Whole-circuit simulation time
 
