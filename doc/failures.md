@@ -91,6 +91,12 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - Cause: the latch suits the DLL, whose line output follows the reference edge that it must be compared with, but not the divider.
 - Fix: the PLL has its own detector (pescal_pfd_pll) whose flops are released by rst alone. The pfd testbench shows a first up pulse of 1368 ps against a 349 ps dn pulse at tt.
 
+## Sequencer bridge: every count ran at twice the reference rate
+
+- What failed: in the whole-circuit runs SETTLE lasted four reference cycles instead of eight, ACQUIRE timed out after 24 cycles, and the sequencer restarted five cycles after every release.
+- Cause: the input bridge had two thresholds (45% and 55% of VDD) and passed x between them. Icarus counts 0 to x and x to 1 as two rising edges, so every flop on ref, div and the taps clocked twice an edge, and the reference watchdog saw the divider clock twice as often as the reference toggled.
+- Fix: one threshold at mid-supply. The sequencer bench in Icarus drives clean levels, so it could not see this.
+
 ## Whole-circuit simulation time
 
 - What failed: the first DLL testbench took 22 CPU minutes for 900 ns with the ring running.
