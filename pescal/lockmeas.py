@@ -59,7 +59,8 @@ def measure(waves, release):
     edges = crossings(time, clock, vdd / 2, rising=True)
     edges = edges[edges > release - 2 * REF_PERIOD]
 
-    t_lock = lock_time(edges, release, time[-1])
+    # Windows end at the last clock edge, since a count past it is unknown
+    t_lock = lock_time(edges, release, min(time[-1], edges[-1]))
     after = release + t_lock
     stop = after + WINDOW_CYCLES * REF_PERIOD
     idd, _ = window_stats(time, column(waves, "idd"), after, stop)

@@ -121,3 +121,15 @@ def test_coarse_line_ripple_after_lock():
     figures = lockmeas.measure(waves, RELEASE)
     assert figures["vbnc_ripple_mv"] == pytest.approx(0.8, rel=2e-2)
     assert "vbpc_ripple_mv" not in figures
+
+
+def test_windows_end_at_the_last_clock_edge():
+    # The run goes on 0.3 ns past the last rising edge; that tail holds no count.
+    # The last window ends exactly at the end of the run, as in a 1.4 us testbench.
+    waves = clock_waves(step_at(0.05, RELEASE + 300e-9), stop=1.4e-6 + STEP / 2)
+    assert waves["time"][-1] == pytest.approx(1.4e-6, abs=1e-15)
+    keep = waves["time"] < 1.4e-6 - 0.3e-9
+    stopped = {name: np.where(keep, value, value[keep][-1]) if name != "time" else value
+               for name, value in waves.items()}
+    figures = lockmeas.measure(stopped, RELEASE)
+    assert figures["t_lock_ns"] == pytest.approx(460, abs=0.5)
