@@ -31,9 +31,9 @@ XMTB sb vbnc vss vss sg13_lv_nmos w=2u l=0.5u ng=1          $ twin tail
 XMIA pd vtune sa vss sg13_lv_nmos w=20u l=0.5u ng=8        $ wide for a low Vgs
 XMIB pe vmid sb vss sg13_lv_nmos w=20u l=0.5u ng=8         $ twin input at mid-supply
 XRD sa sb vss rppd w=0.5u l=64u                            $ 33 kohm sets Kfine
-XMPD pd pd vdd vdd sg13_lv_pmos w=16u l=4u ng=8            $ L 4u for mirror accuracy
-XMPO vbnf pd vdd vdd sg13_lv_pmos w=16u l=4u ng=8          $ 1:1 into the fine diode
-XMPE pe pe vdd vdd sg13_lv_pmos w=16u l=4u ng=8           $ same load on both sides
+XMPD pd pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2            $ W/L 16, small gates keep the fine lines fast
+XMPO vbnf pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2          $ 1:1 into the fine diode
+XMPE pe pe vdd vdd sg13_lv_pmos w=16u l=1u ng=2            $ same load on both sides
 
 * FINE DIODES
 * Ring units at the unit current, as the ring diodes, so they are fast. The fine

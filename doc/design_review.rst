@@ -147,7 +147,7 @@ array and its bias at tt. Figures are from the schematic unless marked.
      - The lock and dll testbenches run trap at reltol 1e-3 with a 50 ps step limit. The
        open-loop frequency testbenches (pretune, cellratio) run trap at reltol 1e-4.
      - dll at tt, dll_start 0: 1.0113 periods in 4.2 CPU minutes (trap 1e-3) against 1.0142
-       in 11.9 (gear 1e-4). Lock run at tt: 16 to 25 CPU minutes. The lock time against the
+       in 11.9 (gear 1e-4). Lock run at tt: 25 to 28 CPU minutes. The lock time against the
        accurate setting is not compared yet, since the circuit has not locked.
    * - RV-3
      - A failing measure served as the too-slow flag of the bisections, and the 14 ns ring
@@ -183,8 +183,11 @@ array and its bias at tt. Figures are from the schematic unless marked.
    * - RV-7
      - The fine lines lagged vtune by 47 and 106 deg at 5 MHz inside the PLL loop.
      - pll_pm, rows 1, 6
-     - The fine diodes are ring units at the unit current.
-     - No AC run of the fine lines yet; listed.
+     - The fine diodes are ring units at the unit current, and the fine V-to-I's PMOS mirror
+       is W/L 16 at L 1 um instead of W 128 um at L 4 um (a pole near 2.5 MHz).
+     - No AC run of the fine lines yet. Lock testbench at tt: with the large mirror the
+       16-cycle averages rang with a 280 ns period after release; with the small one they
+       approach 1.6 GHz without ringing, but slowly (1.597 GHz at the end of the run).
    * - RV-8
      - Line gain and bias poles far from the model's: per-cycle gain up to 1.7 and bias poles
        of 17 and 43 ns.
@@ -202,7 +205,8 @@ array and its bias at tt. Figures are from the schematic unless marked.
      - The fine branch alone gave about -74.5 dBc/Hz at 1 MHz.
      - row 5
      - Not mended yet: the fine branch still drives half of each stage.
-     - pnoise testbench shares; listed.
+     - pnoise testbench at tt (schematic, before the mirror change): -76.4 dBc/Hz, fine
+       branch 74%, coarse lines 14%, ring NMOS paths 11%. Not met; listed.
    * - RV-11
      - The lock testbench's supply current leaves out the sequencer.
      - row 7

@@ -29,29 +29,27 @@ ref_in ─inbuf─ref─┬────────────────► d
 
 ## Results
 
-Every figure below comes from the schematic (nothing is drawn yet) or from the model, as marked. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree, except where the table says otherwise. Rows that are not met yet stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (nothing is drawn yet) or from the model, as marked. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
 
 | Row | Limit | Result now | Source, run |
 |---|---|---|---|
-| (1) lock time, every corner (lock_tt at tt) | 1000 ns | not met yet: the whole circuit has not locked | schematic, lock testbench |
-| (2) pretune error, mismatch | 8% | 4.3% at tt, 32.7% at ff_cold, no edge found at ss_hot and ss_cold (nominal runs, no mismatch): not met | schematic, pretune testbench |
-| (3) fine-tune range up and down | 12% each | 16.0% and 27.4% at tt, 36.0% and 39.9% at ff_cold, not measured at ss_hot and ss_cold: not met | schematic, pretune testbench |
-| (4) DLL delay, four starts | 0.98 to 1.02 periods | not met yet: 0.42 periods at tt, dll_start 0, because the pump's bias did not start after the supply ramp | schematic, dll testbench |
-| (5) phase noise at 1 MHz | -85 dBc/Hz | no testbench yet | |
-| (6) jitter, 10 kHz to 40 MHz | 5 ps | 3.5 ps at tt, 4.07 ps worst (ss_cold), with nominal array parameters | model, model testbench with its nominal fallback |
+| (1) lock time, every corner (lock_tt at tt) | 1000 ns | not met yet: at tt the DLL locks, the ring starts and the PLL is released 410 ns after reset release with a right first pump pulse (1.04 ns up), but the ring is 12% high at release (1.80 GHz), its 16-cycle averages undershoot to 1.561 GHz and the last window of the 1.4 us run is at 1.597 GHz | schematic, lock testbench |
+| (2) pretune error, mismatch | 8% | 1.7% at tt (nominal); mismatch and the other corners not closed | schematic, pretune testbench |
+| (3) fine-tune range up and down | 12% each | 15.5% and 28.7% at tt, Kfine 1.60 GHz/V; other corners not closed | schematic, pretune testbench |
+| (4) DLL delay, four starts | 0.98 to 1.02 periods | 1.011 periods at tt from power-up (dll_start 0); the other starts and corners not closed | schematic, dll testbench |
+| (5) phase noise at 1 MHz | -85 dBc/Hz | -76.4 dBc/Hz at tt, an estimate from .noise: fine branch 74%, coarse lines 14%, ring NMOS paths 11% (run before the fine V-to-I's mirror was made smaller) | schematic, pnoise testbench |
+| (6) jitter, 10 kHz to 40 MHz | 5 ps | not measured: the model bench has no simulated array parameters yet | model |
 | (7) supply current at tt | 1.2 mA | not measured yet (needs lock) | schematic, lock testbench |
-| PLL phase margin | 50 deg | 56.5 deg at tt, 54.8 deg worst (ff_cold), nominal array parameters | model, as row (6) |
-| DLL phase margin | 60 deg | 80.7 deg at tt, 76.9 deg worst (ff_cold), nominal array parameters | model, as row (6) |
-| pump buffer phase margin | 60 deg | 80.3 at tt, 72.4 worst (ss_cold) | schematic, cpbuf testbench, four corners |
-| input buffer start | 200 ns | 0.95 ns at tt, 11.35 ns worst (ss_cold, input at ground) | schematic, inbuf testbench, four corners, both starts |
+| PLL phase margin | 50 deg | not measured, as row (6) | model |
+| DLL phase margin | 60 deg | not measured, as row (6) | model |
+| pump buffer phase margin | 60 deg | at least 72.2 deg over the four corners | schematic, cpbuf testbench, four corners, with the pump's start-up branches |
+| input buffer start | 200 ns | 0.95 ns at tt, 11.35 ns worst (ss_cold, input at ground), before the PLL's detector changed | schematic, inbuf testbench, four corners, both starts |
 | sequencer bench failures and unknown outputs | 0 | 0 and 0 | Icarus, seqbench |
-| sequencer flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.468 ns, 0.048 ns | stock OpenROAD flow, slow and fast corners, 5% derate, seqflow |
+| sequencer flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.470 ns, 0.049 ns | stock OpenROAD flow, slow and fast corners, 5% derate, seqflow |
 
-The model's figures above use nominal array parameters through the model testbench's explicit fallback (PESCAL_MODEL_FALLBACK=nominal), so they are not sign-off figures. Without the fallback the model testbench fails, as it must, until it simulates the array.
+Design checks at tt (schematic): the line cell delays 1.054 times ten ring stages (cellratio testbench, before the V-to-I resistor went from 39 to 50 kohm), the DLL pump comes up to 127% and 104% of its settled current 100 and 200 ns after a supply ramp (cp testbench), and the PLL's detector answers the divider's release with a 1.37 ns up pulse against a 0.35 ns dn pulse (pfd testbench).
 
-The pretune testbench still sets the line to one period by a bisection of vctrl, which stands in for the DLL's steady state. At tt the line cell delays 1.042 times ten ring stages (cellratio testbench), and Kfine is 1.11 GHz/V.
-
-Block figures that carry no row (schematic, four corners): pump up/down mismatch at most 4.15% (ss_hot), PFD reset pulse 0.2 to 0.52 ns, divider working at 1.1, 1.6 and 2.2 GHz, output buffer duty cycle 50.4 to 51.7%.
+The DLL and lock testbenches run trap integration at reltol 1e-3, which at tt gave a DLL delay within 0.3% of a period of gear at reltol 1e-4 in a third of the CPU time. The frequency testbenches (pretune, cellratio, pnoise) keep reltol 1e-4.
 
 ## Running it
 

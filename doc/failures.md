@@ -97,6 +97,24 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - Cause: the input bridge had two thresholds (45% and 55% of VDD) and passed x between them. Icarus counts 0 to x and x to 1 as two rising edges, so every flop on ref, div and the taps clocked twice an edge, and the reference watchdog saw the divider clock twice as often as the reference toggled.
 - Fix: one threshold at mid-supply. The sequencer bench in Icarus drives clean levels, so it could not see this.
 
+## PLL: slow ringing after release
+
+- What failed: in the first whole-circuit run that reached release (tt), the PLL pulled the ring from 1.79 GHz down to 1.48 GHz, then rang around 1.6 GHz with a period of about 280 ns and was still 0.4% off 1.4 us into the run.
+- Cause: the fine V-to-I's PMOS mirror (W 128 um, L 4 um a side) put a pole near 2.5 MHz on the fine lines, inside a loop that crosses near 6 MHz with Kfine at 1.6 GHz/V.
+- Fix: mirror devices of W/L 16 at L 1 um, about a thirtieth of the gate area. In the next run the 16-cycle window averages no longer rang, but they undershot to 1.561 GHz and came back only to 1.597 GHz by the end of the run, so the lock is still open.
+
+## Phase-noise testbench: held point set by the switches
+
+- What failed: a first version held all five ring nodes at mid-supply, and at ss_hot it gave -63.9 dBc/Hz.
+- Cause: with every input at mid-supply the switches set the current, so the starving devices sat in triode and the current gain was about nine times off.
+- Fix: each stage's output is held at mid-supply with its input at a rail, one path at a time (-81.1 dBc/Hz at ss_hot on the same circuit).
+
+## Phase-noise testbench: no noise output
+
+- What failed: every .noise run returned no data.
+- Cause: the transients' save list carried over to the noise analyses, and `delete all` did not clear it.
+- Fix: no save list, and each transient plot is destroyed after its measure. The noise input source needs an ac value, and the per-device noise needs the summary count on the noise command.
+
 ## Whole-circuit simulation time
 
 - What failed: the first DLL testbench took 22 CPU minutes for 900 ns with the ring running.
