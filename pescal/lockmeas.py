@@ -73,6 +73,16 @@ def measure(waves, release):
     return figures
 
 
+def falls_of(waves, name):
+    """Falling edges of a logic waveform at half its high level; none is an error."""
+    time = column(waves, "time")
+    value = column(waves, name)
+    falls = crossings(time, value, np.max(value) / 2, rising=False)
+    if len(falls) == 0:
+        raise MeasureError(f"{name} never falls")
+    return falls
+
+
 def pulse_widths(time, value, start, stop):
     """Width of every high pulse that rises between start and stop."""
     level = np.max(value) / 2
@@ -90,10 +100,7 @@ def pulse_widths(time, value, start, stop):
 def first_pump_pulse(waves, span=REF_PERIOD):
     """Net first PLL pump pulse after div_rst falls: up width less dn width (positive speeds the ring)."""
     time = column(waves, "time")
-    div_rst = column(waves, "div_rst")
-    falls = crossings(time, div_rst, np.max(div_rst) / 2, rising=False)
-    if len(falls) == 0:
-        raise MeasureError("div_rst never falls")
+    falls = falls_of(waves, "div_rst")
     up = column(waves, "up")
     dn = column(waves, "dn")
     level = max(np.max(up), np.max(dn)) / 2
@@ -110,11 +117,7 @@ def first_pump_pulse(waves, span=REF_PERIOD):
 def release_offsets(waves):
     """Coarse lines against the ring diodes' own nodes when fast falls, in volts."""
     time = column(waves, "time")
-    fast = column(waves, "fast")
-    falls = crossings(time, fast, np.max(fast) / 2, rising=False)
-    if len(falls) == 0:
-        raise MeasureError("fast never falls")
-    at = falls[0] - 1e-9
+    at = falls_of(waves, "fast")[0] - 1e-9
     return {side: float(np.interp(at, time, column(waves, f"vb{side}c")) - np.interp(at, time, column(waves, f"vb{side}")))
             for side in ("n", "p")}
 
@@ -122,13 +125,9 @@ def release_offsets(waves):
 def release_frequency(waves, delay=20e-9, span=10e-9):
     """Ring frequency over a short span starting delay after fast falls (RELEASE)."""
     time = column(waves, "time")
-    fast = column(waves, "fast")
-    falls = crossings(time, fast, np.max(fast) / 2, rising=False)
-    if len(falls) == 0:
-        raise MeasureError("fast never falls")
     clock = column(waves, "clk_out")
     edges = crossings(time, clock, np.max(clock) / 2, rising=True)
-    start = falls[0] + delay
+    start = falls_of(waves, "fast")[0] + delay
     cycles = cycle_count(edges, np.array([start + span])) - cycle_count(edges, np.array([start]))
     return float(cycles[0] / span)
 
