@@ -11,7 +11,8 @@ Vtn vtset 0 {vdd/2}
 Rtn vtset vtune 10k
 Ven enset 0 0
 Xenbuf en enset vdd 0 sg13g2_buf_1
-Vfast fastset 0 {vdd}
+* fast low, as after release. While fast is high vmid is tied to vtune and there is no fine range.
+Vfast fastset 0 0
 Xfastbuf fast fastset vdd 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST

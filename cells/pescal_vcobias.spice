@@ -16,9 +16,13 @@ XMBPN vbp fast vbpc vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMBPP vbp fastb vbpc vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * MID-SUPPLY REFERENCE
+* The divider and its capacitor take about 1 us to settle after power-up. While fast is high,
+* vtune is held at mid-supply by the PLL filter's preset, so vmid is tied to it until release.
 XRM1 vdd vmid vss rhigh w=0.5u l=170u                     $ 500 kohm halves, 1.2 uA
 XRM2 vmid vss vss rhigh w=0.5u l=170u                     $ matched half
 XCM vmid vss cap_cmim w=52u l=52u                         $ 4 pF, keeps the divider noise off the fine lines
+XMVN vmid fast vtune vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ start-up tie, small for little charge at release
+XMVP vmid fastb vtune vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * FINE V-TO-I
 * A degenerated NMOS pair compares vtune with mid-supply. Each tail is one ring unit

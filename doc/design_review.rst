@@ -53,8 +53,9 @@ fix and the run that covers each case, with what that run shows now.
        30 mV step, and the ring starts 20% slow.
      - row 1
      - vco_en rises at the start of SETTLE with the bypass closed, fast falls at RELEASE.
-     - Sequencer bench (order of vco_en, fast, pll_rst and div_rst): met. Lock testbench prints
-       the ring frequency 20 ns after RELEASE. The frequency after RELEASE waits for the first lock.
+     - Sequencer bench (order of vco_en, fast, pll_rst and div_rst): met. Lock testbench at tt
+       (schematic): 1.658 GHz 20 ns after RELEASE, against 1.634 GHz at mid vtune in the
+       pretune testbench.
    * - DR-6
      - RESET erases a rail start, and two taps alias at 2.4 and 7 periods.
      - row 4
@@ -68,8 +69,9 @@ fix and the run that covers each case, with what that run shows now.
      - row 1
      - Row 1 is stamped at the end of the window. The divider has a reset, released on a
        reference edge.
-     - Lock measurement tests (stamp at the window's end, known answers). The four-phase and
-       +-8% lock runs at tt and ss_hot are not run yet.
+     - Lock measurement tests (stamp at the window's end, known answers). Lock testbench at
+       tt (schematic): 730 ns, stamped at the end of the first passing window. The four-phase
+       and +-8% lock runs at tt and ss_hot are not run yet.
    * - DR-8
      - The sequencer sees no PLL signal, so locked stays high with the reference stopped.
      - product function
@@ -178,8 +180,9 @@ array and its bias at tt. Figures are from the schematic unless marked.
      - row 1
      - The ring diodes now carry the unit current (about 4 kohm) and the filters are 2 pF
        behind 1 Mohm (80 kHz).
-     - Lock testbench at tt: the coarse lines stay within 1 mV (NMOS) and 4 mV (PMOS) of the
-       ring diodes' nodes at release.
+     - Lock testbench at tt: the coarse lines are within 0.3 mV (NMOS) and 1.6 mV (PMOS) of
+       the ring diodes' nodes at release, and the ring is 3.6% high 20 ns after it, once vmid is
+       tied to the preset vtune until release (it took about 1 us to settle).
    * - RV-7
      - The fine lines lagged vtune by 47 and 106 deg at 5 MHz inside the PLL loop.
      - pll_pm, rows 1, 6
@@ -200,7 +203,8 @@ array and its bias at tt. Figures are from the schematic unless marked.
        line edge.
      - ripple, rows 5, 6
      - Their gates are on the line's own bias lines.
-     - Lock testbench prints vbnc and vbpc peak-to-peak after lock; not measured yet.
+     - Lock testbench at tt: 0.40 mV on vbnc and 0.61 mV on vbpc peak-to-peak over the 16
+       cycles after lock.
    * - RV-10
      - The fine branch alone gave about -74.5 dBc/Hz at 1 MHz.
      - row 5
@@ -210,8 +214,8 @@ array and its bias at tt. Figures are from the schematic unless marked.
    * - RV-11
      - The lock testbench's supply current leaves out the sequencer.
      - row 7
-     - Not mended yet.
-     - Listed in signoff/pending.
+     - Not mended yet. The lock testbench gives 0.515 mA at tt without it.
+     - Listed in signoff/pending (logic-supply-current).
    * - RV-12
      - The model bench's block decks are text inside Python, and a nominal fallback let it
        print figures on stand-in parameters.

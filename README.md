@@ -29,17 +29,17 @@ ref_in ─inbuf─ref─┬────────────────► d
 
 ## Results
 
-Every figure below comes from the schematic (nothing is drawn yet) or from the model, as marked. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (nothing is drawn yet) or from the model, as marked. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. "The last whole run" is one `.ci/run` in a fresh clone of the tree just before the mid-supply tie went in (it changes the lock, not the pretune figures). The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
 
 | Row | Limit | Result now | Source, run |
 |---|---|---|---|
-| (1) lock time, every corner (lock_tt at tt) | 1000 ns | not met yet: at tt the DLL locks, the ring starts and the PLL is released 410 ns after reset release with a right first pump pulse (1.04 ns up), but the ring is 12% high at release (1.80 GHz), its 16-cycle averages undershoot to 1.561 GHz and the last window of the 1.4 us run is at 1.597 GHz | schematic, lock testbench |
-| (2) pretune error, mismatch | 8% | 1.7% at tt (nominal); mismatch and the other corners not closed | schematic, pretune testbench |
-| (3) fine-tune range up and down | 12% each | 15.5% and 28.7% at tt, Kfine 1.60 GHz/V; other corners not closed | schematic, pretune testbench |
+| (1) lock time, every corner (lock_tt at tt) | 1000 ns | 730 ns at tt (ring 1.658 GHz 20 ns after release, first PLL pump pulse 1.09 ns up); the other corners not closed | schematic, lock testbench |
+| (2) pretune error, mismatch | 8% | 2.1% at tt (nominal); 14.5% at ss_hot, 18.3% at ss_cold and 26.6% at ff_cold in the last whole run, so the corners are not closed | schematic, pretune testbench |
+| (3) fine-tune range up and down | 12% each | 15.8% and 28.9% at tt, Kfine 1.64 GHz/V (fast low); at least 16.6% and 25.8% at the other corners in the last whole run | schematic, pretune testbench |
 | (4) DLL delay, four starts | 0.98 to 1.02 periods | 1.011 periods at tt from power-up (dll_start 0); the other starts and corners not closed | schematic, dll testbench |
 | (5) phase noise at 1 MHz | -85 dBc/Hz | -76.4 dBc/Hz at tt, an estimate from .noise: fine branch 74%, coarse lines 14%, ring NMOS paths 11% (run before the fine V-to-I's mirror was made smaller) | schematic, pnoise testbench |
 | (6) jitter, 10 kHz to 40 MHz | 5 ps | not measured: the model bench has no simulated array parameters yet | model |
-| (7) supply current at tt | 1.2 mA | not measured yet (needs lock) | schematic, lock testbench |
+| (7) supply current at tt | 1.2 mA | 0.515 mA over the 16 cycles after lock, without the sequencer, which runs in d_cosim and draws no current there | schematic, lock testbench |
 | PLL phase margin | 50 deg | not measured, as row (6) | model |
 | DLL phase margin | 60 deg | not measured, as row (6) | model |
 | pump buffer phase margin | 60 deg | at least 72.2 deg over the four corners | schematic, cpbuf testbench, four corners, with the pump's start-up branches |

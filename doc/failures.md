@@ -103,6 +103,12 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - Cause: the fine V-to-I's PMOS mirror (W 128 um, L 4 um a side) put a pole near 2.5 MHz on the fine lines, inside a loop that crosses near 6 MHz with Kfine at 1.6 GHz/V.
 - Fix: mirror devices of W/L 16 at L 1 um, about a thirtieth of the gate area. In the next run the 16-cycle window averages no longer rang, but they undershot to 1.561 GHz and came back only to 1.597 GHz by the end of the run, so the lock is still open.
 
+## Fine V-to-I: the mid-supply reference is slow after power-up
+
+- What failed: in the whole-circuit run at tt the ring ran 12% high at release while the same DLL lock point gave 2% in the pretune testbench, and after release vtune crept upwards for the rest of the run.
+- Cause: vmid comes from two 500 kohm halves on 4 pF, a time constant of about 1 us, so at release it was still far below mid-supply and the fine pair steered extra current into the ring. The pretune testbench starts from an operating point and could not see it.
+- Fix: vmid is tied to vtune, which the PLL filter's preset holds at mid-supply, while fast is high. At tt the ring is 3.6% high at release and the whole circuit locks in 730 ns. The pretune testbench now runs with fast low, since the tie would follow vtune.
+
 ## Phase-noise testbench: held point set by the switches
 
 - What failed: a first version held all five ring nodes at mid-supply, and at ss_hot it gave -63.9 dBc/Hz.
