@@ -162,11 +162,15 @@ array and its bias at tt. Figures are from the schematic unless marked.
        devices at a tenth of the unit current, and the lock point sat near the end of the
        V-to-I's range (line gain 38 to 131 ns/V, cell ratio 0.87 to 1.32 over corners).
      - rows 2, 3, pll_pm
-     - First step: every line and ring-copy diode is a copy of its unit and the V-to-I
-       resistor is 50 kohm, so vctrl locks near mid-supply. Dummies and fine branch over the
-       four corners are the next step.
-     - cellratio at tt (39 kohm): vctrl 0.677 V, line gain 29.4 ns/V, ratio 1.054, ring
-       1.686 GHz. dll at tt (50 kohm): vctrl about 0.52 V at lock. Corners not run yet.
+     - Every line and ring-copy diode is a copy of its unit and the V-to-I resistor is
+       50 kohm. The spread that remains comes from the cell's charge sharing (failure notes,
+       "the line cell's delay depends on its rest time"): three attempts on the cell and one on
+       the DLL's range are recorded there, none closes it. Not mended; pending.
+     - cellratio, schematic, fast high: ratio 1.02 (tt), 0.855 (ss_hot), 0.818 (ss_cold),
+       1.265 (ff_cold); vctrl at lock 0.67, 0.30, 0.11 and 0.89 V; line gain 25, 11, 9 and
+       66 ns/V. A copy of the cellratio deck with the fine units on the coarse lines: 1.007,
+       0.862, 0.860, 1.184. cellmode at each
+       corner's lock current: 0.80 to 0.87 as a ring, 0.84 to 1.04 at 100 MHz.
    * - RV-5
      - The PLL's detector carried the DLL's start latch and answered the divider's release
        with a 9 ns dn pulse where a 1 ns up pulse is right.

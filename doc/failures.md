@@ -126,3 +126,16 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: the first DLL testbench took 22 CPU minutes for 900 ns with the ring running.
 - Cause: about 13 ms of CPU a time point for 610 transistors, and the ring sets the step.
 - Fix: the DLL testbench holds the ring off and takes 50 ps steps, and the sequencer's inputs are estimated pin loads instead of 18 kit buffers.
+
+## Replica: the line cell's delay depends on its rest time
+
+- What failed: the cellratio testbench puts the ring 14 to 18% slow at ss_hot and ss_cold and 27% fast at ff_cold at the line's lock bias (ratio 0.855, 0.818 and 1.265 against 1.02 at tt). In a copy of that deck with the fine units moved onto the coarse lines it is still 0.86 at both slow corners and 1.18 at ff_cold, so the cell itself, not the fine branch, makes most of the spread.
+- Cause: the cell works by charge sharing. Its internal nodes (the starving drains, and the line's dummies for them) are about as large as its output, so a switch that turns on drops the output half-way at once, and the unit current then pulls output and internal node together for another six to eight ns at tt and ff_cold. A ring stage holds each state for five stage delays and never finishes its swing (0.23 to 1.15 V at tt), while a line cell rests for eight cell delays between reference edges and nearly does. The cellmode testbench shows it at each corner's lock current: the line cell's delay against ten ring stages is 0.80 to 0.87 when the cells run as a ring, and 1.034 (tt), 0.863 (ss_hot), 0.839 (ss_cold) and 1.037 (ff_cold) at 100 MHz, 1.097 and 1.577 at tt and ff_cold at 50 MHz. At the slow corners the unit current is two to four times higher and the swing ends inside the rest, so the rate no longer matters. In a copy of the cellmode deck, holding the bias lines with 100 pF changed none of it.
+- Attempts, each in copies of the cellratio or cellmode decks with the changed cells: a line cell with the ring stage's ten real switches (its output node a true copy) made the spread 0.44 to 1.71, since the switch then runs ten times faster than the starving unit. Starving units of a quarter the W/L at the same area (NMOS 1 um by 1 um, PMOS 2.5 um by 1 um) gave 0.67 to 0.88 at 100 MHz over the corners, no better. Feeding the line a reference whose low phase lasts five cell delays, as a ring stage rests, lost the pulse inside the line at tt and ff_cold.
+- Fix: not found in this step. The cell needs internal nodes well below its output, so that every edge is limited by the unit current and ends within about two delays at every corner. Narrow starving devices at a higher density, or the starving devices moved to the output side of the switches, are the next candidates. pretune and lock at ss and ff stay on the pending list.
+
+## DLL: a lower V-to-I resistor and a smaller pump ran away at ff_cold
+
+- What failed: with the V-to-I at 33 kohm (vctrl at lock 0.25 V at ss_cold instead of 0.11 V) and the DLL pump at 20 uA, the dll testbench from power-up ended at 4.83 periods at ff_cold, 0.977 at ss_cold (still settling) and 0.994 at tt.
+- Cause: at ff_cold the line runs at 1.8 uA a unit and its gain is 85 ns/V. vctrl slewed straight through its lock point to 1.07 V, because the line's delay follows vctrl with a lag of several reference cycles at that current, and the detector then paired the wrong edges.
+- Fix: not taken. The 50 kohm resistor and the 40 uA pump stay; ff_cold's DLL needs the re-centred unit of the entry above.
