@@ -29,8 +29,7 @@ ctree tree 0 50f  $ estimated wire load of the clock tree input
 .control
 set num_threads=1
 save v(clk_out) v(xtop.vtune) v(xtop.fast) v(xtop.div_rst) v(xtop.vbn) v(xtop.vbnc) v(xtop.vbp)
-+ v(xtop.vbpc) v(xtop.xpll.up) v(xtop.xpll.dn) v(xtop.vctrl) v(xtop.tap1) v(xtop.tap6) v(xtop.tap10)
-+ v(xtop.tap15) v(xtop.tap16) v(xtop.div) v(xtop.dll_rst) v(xtop.vco_en) i(vdd)
++ v(xtop.vbpc) v(xtop.xpll.up) v(xtop.xpll.dn) i(vdd)
 run
 let idd = -i(vdd)
 let vtune = v(xtop.vtune)
@@ -42,20 +41,10 @@ let vbp = v(xtop.vbp)
 let vbpc = v(xtop.vbpc)
 let up = v(xtop.xpll.up)
 let dn = v(xtop.xpll.dn)
-let vctrl = v(xtop.vctrl)
-let tap1 = v(xtop.tap1)
-let tap6 = v(xtop.tap6)
-let tap10 = v(xtop.tap10)
-let tap15 = v(xtop.tap15)
-let tap16 = v(xtop.tap16)
-let div = v(xtop.div)
-let dll_rst = v(xtop.dll_rst)
-let vco_en = v(xtop.vco_en)
 let clk_out = v(clk_out)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata lock.txt clk_out vtune idd fast div_rst vbn vbnc vbp vbpc up dn vctrl tap1 tap6 tap10 tap15
-+ tap16 div dll_rst vco_en
+wrdata lock.txt clk_out vtune idd fast div_rst vbn vbnc vbp vbpc up dn
 .endc
 .end
