@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup rtl lock test pytest signoff bench clean
+.PHONY: all setup rtl lock test pytest signoff bench crossings clean
 
 all: rtl
 
@@ -26,6 +26,10 @@ lock: setup rtl
 # One bench at one corner while designing: make bench BENCH=cellratio CORNER=ss_hot
 bench: rtl
 	signoff sim signoff/pescal.toml $(BENCH) --corner $(CORNER)
+
+# Design testbenches at tt and where the corners cross, two runs at a time (not part of make test)
+crossings: rtl
+	bash crossings/run.sh
 
 # TESTS
 test: setup rtl pytest signoff
