@@ -5,47 +5,76 @@ import sys
 from pathlib import Path
 
 CONDITIONS = ["tt", "ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs"]
+CORNER = {"tt": "tt", "ss_cold": "ss_cold", "ff_hot_low": "ff_cold", "ss_bcs": "ss_bcs", "ff_wcs": "ff_wcs"}
 BENCHES = ["inbuf", "cp", "cpbuf", "pfd", "divider", "vcobuf", "pll_lf", "cellratio", "dll"]
 SWEPT = {"vdd", "temp", "dll_start"}  # set by the condition itself, not a case of the bench
+FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)")
 
 
-def tidy(part):
-    """inbuf_init=1.0 and inbuf_init=1 are the same case."""
-    key, _, value = part.partition("=")
+def number(text):
     try:
-        value = f"{float(value):g}"
+        return float(text)
     except ValueError:
-        pass
-    return f"{key}={value}"
+        return None
 
 
-def read_run(folder, name):
-    """Figures of one run by (figure, case), and a problem if the run did not finish cleanly."""
-    log = folder / f"{name}.log"
-    status = folder / f"{name}.status"
-    if not log.exists() or not status.exists():
-        return {}, "not run"
+def case_of(folder_name, corner):
+    """inbuf_init=1 from a run folder such as ss_bcs_inbuf_init_1.0, without the swept settings."""
+    rest = folder_name[len(corner):]
+    parts = []
+    for key, value in re.findall(r"_([a-z][a-z_]*?)_(-?[\d.]+)(?=_[a-z]|$)", rest):
+        if key not in SWEPT:
+            parts.append(f"{key}={float(value):g}")
+    return " ".join(parts)
 
-    bench = name.split(".")[0]
-    figures = {}
-    pattern = re.compile(rf"^{re.escape(bench)} (\S+)((?: \S+=\S+)*): (.*)$")
-    for line in log.read_text().splitlines():
-        match = pattern.match(line)
-        if not match:
+
+def figures_of(run):
+    """Every name = number line that the deck and its post script printed, in order."""
+    values = {}
+    for log in ("run.log", "post.log"):
+        path = run / log
+        if not path.exists():
             continue
-        case = " ".join(
-            tidy(part) for part in match.group(2).split() if part.split("=")[0] not in SWEPT
-        )
-        for item in match.group(3).split(", "):
-            key, _, value = item.partition("=")
-            figures[(key.strip(), case)] = value.strip()
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match and number(match.group(2)) is not None:
+                values.setdefault(match.group(1), []).append(number(match.group(2)))
+    return values
 
-    # signoff sim exits 1 when a specification row is missed, which still printed its figures
+
+def shown(values):
+    if len(set(values)) == 1:
+        return f"{values[0]:.5g}"
+    return f"{min(values):.5g}..{max(values):.5g} ({len(values)} values)"
+
+
+def read_condition(folder, bench, condition):
+    """Figures by (figure, case), signoff's own lines that are not figures, and a problem if any."""
+    name = f"{bench}.{condition}"
+    status = folder / f"{name}.status"
+    if not status.exists():
+        return {}, [], "not run"
+
+    figures = {}
+    runs = sorted((folder / name / "spec" / bench).glob("*/"))
+    for run in runs:
+        case = case_of(run.name, CORNER[condition])
+        for figure, values in figures_of(run).items():
+            figures[(figure, case)] = shown(values)
+
+    log = folder / f"{name}.log"
+    lines = log.read_text(errors="replace").splitlines() if log.exists() else []
+    remarks = [l for l in lines if l.startswith("row ")]
+    others = [l for l in lines if l.strip() and not l.startswith(("row ", "Not a sign-off", f"{bench} "))]
+
+    # signoff sim exits 1 when a specification row is missed, which still leaves every figure
     code = status.read_text().split()[0]
     problem = None
-    if not figures:
-        problem = f"exit {code}, no figures printed"
-    return figures, problem
+    if not runs or not figures:
+        problem = f"exit {code}, no figures"
+    elif others:
+        problem = f"exit {code}, " + " / ".join(others[-3:])
+    return figures, remarks, problem
 
 
 def main():
@@ -54,43 +83,30 @@ def main():
         "| bench | figure | " + " | ".join(CONDITIONS) + " |",
         "|---|---|" + "---|" * len(CONDITIONS),
     ]
-    problems = []
-    missed = []
+    problems, rows = [], []
     for bench in BENCHES:
-        runs = {}
+        results = {}
         for condition in CONDITIONS:
-            name = f"{bench}.{condition}"
-            figures, problem = read_run(folder, name)
-            runs[condition] = figures
-            log = folder / f"{name}.log"
-            if log.exists():
-                missed += [f"- {name}: {l}" for l in log.read_text().splitlines() if l.startswith("row ") and " missed" in l]
+            figures, remarks, problem = read_condition(folder, bench, condition)
+            results[condition] = figures
+            rows += [f"- {bench}.{condition}: {remark}" for remark in remarks]
             if problem:
-                tail = ""
-                log = folder / f"{name}.log"
-                if log.exists():
-                    text = [l for l in log.read_text().splitlines() if l.strip()]
-                    tail = " / ".join(text[-3:])
-                problems.append(f"- {name}: {problem}. {tail}")
+                problems.append(f"- {bench}.{condition}: {problem}")
 
         keys = []
         for condition in CONDITIONS:
-            for key in runs[condition]:
-                if key not in keys:
-                    keys.append(key)
+            keys += [key for key in results[condition] if key not in keys]
         for figure, case in keys:
             label = f"{figure} ({case})" if case else figure
-            cells = [runs[c].get((figure, case), "-") for c in CONDITIONS]
+            cells = [results[c].get((figure, case), "-") for c in CONDITIONS]
             lines.append(f"| {bench} | {label} | " + " | ".join(cells) + " |")
 
-    times = []
-    for status in sorted(folder.glob("*.status")):
-        code, seconds = status.read_text().split()
-        times.append(f"{status.stem} {seconds} s")
+    times = [f"{s.stem} {s.read_text().split()[1]} s" for s in sorted(folder.glob("*.status"))]
 
     text = "\n".join(lines) + "\n"
-    text += "\nSpecification rows missed in these runs:\n\n" + ("\n".join(missed) if missed else "none") + "\n"
-    text += "\nRuns that failed or printed nothing:\n\n" + ("\n".join(problems) if problems else "none") + "\n"
+    text += "\nSpecification rows judged in these runs:\n\n" + ("\n".join(rows) if rows else "none") + "\n"
+    text += "\nRuns that failed, printed no figures or reported more:\n\n"
+    text += ("\n".join(problems) if problems else "none") + "\n"
     text += "\nWall time a run: " + ", ".join(times) + "\n"
     (folder / "table.md").write_text(text)
     print(text)
