@@ -3,7 +3,9 @@
 set -u
 cd "$(dirname "$0")/.."
 
+# Old logs and status files would pass for this run's, so the folder starts empty
 out=build/cross
+rm -rf "$out"
 mkdir -p "$out"
 
 benches="dll cellratio inbuf cp cpbuf pfd divider vcobuf pll_lf"
