@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs every design testbench at tt and at the four crossings, two ngspice runs at a time.
 set -u
 cd "$(dirname "$0")/.."
 

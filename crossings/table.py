@@ -1,5 +1,3 @@
-"""Collects the figures of the crossing runs into one table."""
-
 import re
 import sys
 from pathlib import Path

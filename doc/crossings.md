@@ -24,12 +24,12 @@ make crossings
 
 This builds the sequencer and runs crossings/run.sh, which starts the 45 runs (nine testbenches, tt and four crossings) two at a time, each with `--samples 0 -j 1 --out build/cross/BENCH.CROSSING`. crossings/table.py then reads every `name = number` line from each run's ngspice and post-script logs and writes build/cross/table.md, with the specification rows that signoff judged along the way and a list of runs that printed no figures. The target exits non-zero if any run printed no figures. A whole pass takes about 30 minutes of wall time. The dll, cellratio, pfd and divider runs take 2 to 3 minutes each, and the others less than a minute.
 
-The figures below were made by crossings/run.sh on the cells and testbenches of commit a9211ba. The commits that add crossings/ change no cell or testbench. Every run finished and printed its figures, and none printed anything else.
+The figures below were made by crossings/run.sh on the cells and testbenches of commit a9211ba, and a second pass with `make crossings` at commit 7f95c57 reproduced every one of them exactly. The commits that add crossings/ change no cell or testbench. Every run finished and printed its figures, and none printed anything else.
 
 ## Where a block stops working or moves
 
 **DLL.** It locks at tt (1.011 periods) and at ss_bcs (1.012 periods, 1.6% overshoot). It does not lock at the other three crossings.
-- ss_cold: 1.058 periods at the end of the run, a miss of the DLL delay row. The line at vctrl = 0 (the reset state) already delays 0.93 periods, and cellratio puts the lock at vctrl 0.105 V, so the line has only about 7% of range left at the slow end. The delay passes one period at 331 ns and then keeps growing by 0.25% a cycle, with vctrl rising at about 0.23 mV/ns to 0.145 V at 600 ns. A run of the same deck that also saved the detector's outputs shows the detector asking for less delay (its up pulse grows from 0.54 to 1.11 ns while dn stays near the 0.5 ns reset pulse), yet vctrl keeps rising. The pump therefore fails to remove charge near vctrl 0.1 V, which is below the 0.2 V at which the cp testbench checks the pump. A static copy of the cp testbench with its low level at 0.1 V still sinks 26.8 uA against a 30.2 uA source (40 uA pump, ss_cold), so the DC current is not what fails. We have not found the cause and suspect the pump's switching near ground (the dump node and its buffer cannot follow the output that low).
+- ss_cold: 1.058 periods at the end of the run, a miss of the DLL delay row. The line at vctrl = 0 (the reset state) already delays 0.93 periods, and cellratio puts the lock at vctrl 0.105 V, so the line has only about 7% of range left at the slow end. The delay passes one period at 331 ns and then keeps growing by 0.25% a cycle, with vctrl rising at about 0.23 mV/ns to 0.145 V at 600 ns. A run of the same deck that also saved the detector's outputs shows the detector asking for less delay (its up pulse grows from 0.54 to 1.11 ns while dn stays near the 0.5 ns reset pulse), yet vctrl keeps rising. The pump therefore adds charge near vctrl 0.1 V, which is below the 0.2 V at which the cp and cpbuf testbenches check it. A static copy of the cp testbench with its low level at 0.1 V still sinks 26.8 uA against a 30.2 uA source (40 uA pump, ss_cold), so the DC current is not what fails. A third run that saved the pump's dump node shows the dump buffer losing hold of it: dump sits 13 mV above vctrl at 301 ns and 104 mV above at 581 ns. In the cycle at 500 ns vctrl jumps up by 3.9 mV as the pulses start, when the switched source and sink nodes, which sat at the dump level, are connected to vctrl. The longer sink pulse takes back only part of that, and vctrl ends the cycle 2.3 mV higher. Our reading is that the DLL's lock point at ss_cold lies below the dump buffer's range, so the charge shared from the dump level outweighs the detector's correction.
 - ff_hot_low and ff_wcs: the sequencer puts the DLL back into reset at 530 ns and 490 ns, so the run ends in the reset state (0.44 and 0.34 periods). The lock needs a small line current at ff (cellratio puts vctrl at lock at 0.72 V and 0.90 V, and the line's gain at 42 and 57 ns/V against 25 ns/V at tt). At ff_wcs the saved bias nodes show the line's PMOS diode (lvbp) rising by 18 mV between 420 and 460 ns while vctrl stayed within 9 mV of 1.08 V, and it kept rising after vctrl began to fall. The detector turned from dn to up at 445 ns (vctrl 1.087 V), and the up pulse then grew from 0.43 to 3.3 ns in three cycles while vctrl fell. Our reading is that the line's bias diodes run in weak inversion at this current and add a slow pole inside the loop, so the line overshoots and the sequencer's tap pattern goes bad twice in a row, which restarts the DLL. In the same run tap1's rising edge slowed from 0.3 to 2.5 ns over five cycles while its falling edge stayed at 0.1 ns, so the line's edges are far from symmetric there.
 
 **Line-to-ring ratio (cellratio).** The ring at the line's lock bias is 1.635 GHz at tt (ratio error +2.2%), and 1.308 GHz (-18.2%) at ss_cold, 1.858 GHz (+16.1%) at ff_hot_low, 1.330 GHz (-16.9%) at ss_bcs and 2.130 GHz (+33.2%) at ff_wcs. The error follows the device corner and the supply and hardly the passives, since ss_cold and ss_bcs differ by only 1.3 points although their passive corners and temperatures differ. It is largest at ff with 1.32 V. These are the pretune errors that the PLL's fine range (12% each way) must absorb, and no crossing outside tt stays within 12%. We have not separated the cause. The line's and the ring's V-to-I are exact copies, so the difference lies between a line cell and a ring stage at the same bias.
@@ -46,7 +46,7 @@ The figures below were made by crossings/run.sh on the cells and testbenches of 
 
 ## Open items
 
-- The DLL's failure at ss_cold is not explained. The scratch runs behind the readings above (the cp testbench with its low level at 0.1 V, and the dll testbench saving the detector outputs and the line's bias nodes) were made by hand in build/, are not part of `make crossings` and are not committed.
+- The DLL's failures at ss_cold and at ff have readings above but no fix. The scratch runs behind those readings (the cp testbench with its low level at 0.1 V, and the dll testbench saving the detector outputs, the line's bias nodes and the pump's dump node, at ss_cold and ff_wcs) were made by hand in build/. They are not part of `make crossings` and are not committed.
 - pfd's pairing_pll bound needs a change to benches/pfd.sp before pairing_ok can be read at ss.
 - No run includes mismatch, and the DLL runs cover only the power-up start (dll_start 0).
 
