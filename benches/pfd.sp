@@ -127,7 +127,8 @@ if b_dn_rise > 28n
 end
 * START PAIRING, PLL DETECTOR
 * The ref edge at 25 ns pairs with the divider's first edge at 26 ns: up for 1 ns plus the
-* reset pulse, dn for the reset pulse alone.
+* reset pulse, dn for the reset pulse alone. up must rise before the divider's edge, which
+* leaves the detector's own delay (about 0.5 ns at ss) inside the window.
 meas tran e_up_rise when v(upe)=v(half) rise=1 from=20n
 meas tran e_up_fall when v(upe)=v(half) fall=1 from=20n
 meas tran e_dn_rise when v(dne)=v(half) rise=1 from=20n
@@ -136,7 +137,7 @@ let e_up_ps = (e_up_fall-e_up_rise)*1e12
 let e_dn_ps = (e_dn_fall-e_dn_rise)*1e12
 let e_ok = 0
 if e_up_rise > 25n
-  if e_up_rise < 25.5n
+  if e_up_rise < 26n
     if abs(e_up_ps-e_dn_ps-1000) < 150
       let e_ok = 1
     end

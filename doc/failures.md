@@ -139,3 +139,21 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: with the V-to-I at 33 kohm (vctrl at lock 0.25 V at ss_cold instead of 0.11 V) and the DLL pump at 20 uA, the dll testbench from power-up ended at 4.83 periods at ff_cold, 0.977 at ss_cold (still settling) and 0.994 at tt.
 - Cause: at ff_cold the line runs at 1.8 uA a unit and its gain is 85 ns/V. vctrl slewed straight through its lock point to 1.07 V, because the line's delay follows vctrl with a lag of several reference cycles at that current, and the detector then paired the wrong edges.
 - Fix: not taken. The 50 kohm resistor and the 40 uA pump stay; ff_cold's DLL needs the re-centred unit of the entry above.
+
+## DLL: the lock point at ss_cold sits below the pump buffer's range
+
+- What failed: in the crossings runs the DLL from power-up ended at 1.058 periods at ss_cold, still moving 0.25% a cycle at 600 ns.
+- Cause: vctrl locks near 0.105 V there, below the range of the pump's dump-node buffer. The dump node drifted 13 to 104 mV above vctrl, and every switching of the pump carried about 3.9 mV of that difference onto vctrl, more than the detector's correction removed. The line at vctrl = 0 already delays 0.93 periods, so only about 7% of range is left.
+- Fix: not found yet. It needs the re-centred unit (lock point well inside the V-to-I's range at every corner).
+
+## DLL: restarts at the fast crossings
+
+- What failed: at ff_hot_low and ff_wcs the sequencer reset the DLL again at about 500 ns.
+- Cause: the lock point needs vctrl at 0.72 to 0.90 V, where the line's bias diodes carry little current and follow vctrl slowly. The line overshot its lock point (up pulses growing from 0.43 to 3.3 ns in three cycles), the tap pattern was wrong twice and the sequencer restarted.
+- Fix: not found yet, as above.
+
+## Pump: low current and slow start at ss
+
+- What failed: in the crossings runs the pump's up current is 15.1 uA against 20.25 at tt at ss_cold, and 100 ns after the supply ramp it gives 39% of its settled current (47% at ss_bcs, 127% at tt).
+- Cause: its reference current is (VDD - Vgs)/R, which falls at low supply and high threshold, and the start-up branches stop near a current that is itself low there.
+- Fix: not done.
