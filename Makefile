@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup rtl lock test pytest signoff bench clean
+.PHONY: all setup rtl layout lock test pytest signoff bench clean
 
-all: rtl
+all: rtl layout
 
 # SET-UP
 setup:
@@ -17,6 +17,15 @@ build/rtl/pescal_seq.vvp: rtl/pescal_seq.sv rtl/pescal_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# The drawn array: GDS and a picture for the datasheet.
+layout: build/layout/pescal_array.gds
+
+build/layout/pescal_array.gds: layout/array.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/array.py
+
+doc/pescal_array.png: build/layout/pescal_array.gds
+	cp build/layout/pescal_array.png $@
+
 # MAIN JOB
 # Whole circuit at typical: lock time, and a plot of output frequency against time.
 lock: setup rtl
@@ -24,11 +33,11 @@ lock: setup rtl
 	$(PYTHON) -m pescal.lockplot build/signoff/pescal.sim.lock/spec/lock/$(CORNER)/lock.txt build/lock_$(CORNER).png
 
 # One bench at one corner while designing: make bench BENCH=cellratio CORNER=ss_hot
-bench: rtl
+bench: rtl layout
 	signoff sim signoff/pescal.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
-test: setup rtl pytest signoff
+test: setup rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,7 @@ fi
 python3 -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy matplotlib
 
 status=0
-for tool in make iverilog vvp ngspice signoff; do
+for tool in make iverilog vvp ngspice klayout signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; status=1; }
 done
 [ -d "${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ] || { echo "setup: PDK_ROOT has no ihp-sg13g2" >&2; status=1; }
