@@ -41,32 +41,34 @@ RPPD = (0.5, 96.0)                # V-to-I resistor, drawn straight
 # CIRCUIT
 # Device: name, kind, size, drain, gate, source, bulk. Local nets are renamed per instance.
 LINE_CELL = [
-    ("MPS", "p", "unit_p", "np", "vbp", "vdd", "vdd"),
     ("MPW", "p", "sw_p", "out", "in", "np", "vdd"),
-    ("MTP", "p", "tap_inv", "tap", "out", "vdd", "vdd"),
+    ("MNW", "n", "sw_n", "out", "in", "nn", "vss"),
+    ("MPS", "p", "unit_p", "np", "vbp", "vdd", "vdd"),
     ("DPJ", "p", "dum_pj", "np", "vdd", "vdd", "vdd"),
     ("DPC", "p", "dum_pc", "np", "vbp", "np", "vdd"),
     ("DPS", "p", "dum_ps", "np", "vdd", "vdd", "vdd"),
-    ("DPO", "p", "dum_ps", "out", "vdd", "vdd", "vdd"),
-    ("DPG", "p", "dum_ps", "vdd", "out", "vdd", "vdd"),
-    ("MNW", "n", "sw_n", "out", "in", "nn", "vss"),
     ("MNS", "n", "unit_n", "nn", "vbn", "vss", "vss"),
-    ("MTN", "n", "tap_inv", "tap", "out", "vss", "vss"),
     ("DNJ", "n", "dum_nj", "nn", "vss", "vss", "vss"),
     ("DNC", "n", "dum_nc", "nn", "vbn", "nn", "vss"),
     ("DNS", "n", "dum_ns", "nn", "vss", "vss", "vss"),
+    ("DPO", "p", "dum_ps", "out", "vdd", "vdd", "vdd"),
     ("DNO", "n", "dum_ns", "out", "vss", "vss", "vss"),
+    ("DPG", "p", "dum_ps", "vdd", "out", "vdd", "vdd"),
     ("DNG", "n", "dum_ns", "vss", "out", "vss", "vss"),
+    ("MTP", "p", "tap_inv", "tap", "out", "vdd", "vdd"),
+    ("MTN", "n", "tap_inv", "tap", "out", "vss", "vss"),
 ]
 
+# The switches lead and the output node's loads close the cell, so that each output
+# wire runs only over those loads and into the next cell's switches.
 RING_STAGE = [
+    ("MPW", "p", "ring_sw_p", "out", "in", "np", "vdd"),
+    ("MNW", "n", "ring_sw_n", "out", "in", "nn", "vss"),
     ("MPC", "p", "ring_p", "np", "vbpc", "vdd", "vdd"),
     ("MPF", "p", "ring_p", "np", "vbpf", "vdd", "vdd"),
-    ("MPW", "p", "ring_sw_p", "out", "in", "np", "vdd"),
-    ("MTP", "p", "tap_inv", "tap", "out", "vdd", "vdd"),
-    ("MNW", "n", "ring_sw_n", "out", "in", "nn", "vss"),
     ("MNC", "n", "ring_n", "nn", "gnc", "vss", "vss"),
     ("MNF", "n", "ring_n", "nn", "gnf", "vss", "vss"),
+    ("MTP", "p", "tap_inv", "tap", "out", "vdd", "vdd"),
     ("MTN", "n", "tap_inv", "tap", "out", "vss", "vss"),
 ]
 
@@ -147,7 +149,7 @@ class Array:
         self.top = self.layout.create_cell("pescal_array")
         self.layers = {}
         self.variants = {}
-        self.straps = []          # (net, x, y_bottom)
+        self.straps = []          # net, x and y of each Via1 landing
         self.x = 0.0
         self.last_well = None
 
@@ -385,7 +387,7 @@ def save_image(array, image_path, bands=4):
     view.set_config("grid-visible", "false")
     view.set_config("background-color", "#ffffff")
     view.set_config("text-visible", "false")
-    index = view.show_layout(layout, False)
+    view.show_layout(layout, False)
     view.active_cellview().cell = sheet
     lyp = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
     if os.path.exists(lyp):
