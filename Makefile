@@ -17,10 +17,10 @@ build/rtl/pescal_seq.vvp: rtl/pescal_seq.sv rtl/pescal_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-# The drawn array: GDS and a picture for the datasheet.
+# The drawn array: GDS, the schematic that LVS reads, and a picture for the datasheet.
 layout: build/layout/pescal_array.gds
 
-build/layout/pescal_array.gds: layout/array.py
+build/layout/pescal_array.gds: layout/array.py cells/pescal_array.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/array.py
 
 doc/pescal_array.png: build/layout/pescal_array.gds
