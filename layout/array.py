@@ -138,17 +138,16 @@ NWELL = (31, 0)
 VIA = 0.19
 PAD = (0.26, 0.36)                # Metal1 landing of a Via1, long along the column
 COLUMN = 0.16
-GATE_WIRE = 0.2
+GATE_WIRE = 0.26                  # as wide as the contact pad, so no notch
 TRACK = 0.26                      # Metal2 track
-OUTER_PITCH = 0.56
-MAIN_PITCH = 0.76                 # wider, to keep coupling between switching nodes low
+PITCH = 0.56                      # Metal2 tracks
 TRACK_END = 0.3                   # track beyond its last landing
 TRACK_GAP = 0.6                   # between two nets on one track
 RISER = 0.3                       # Metal3 riser
 DEVICE_GAP = 0.45
 GATE_X = 0.2                      # gate contact from the slot's left edge
 DEVICE_X = 0.75                   # device from the slot's left edge
-BAR = (0.32, 0.72)                # poly bar from the device's edge
+BAR = (0.18, 0.48)                # poly bar from the device's edge, against the fingers' ends
 RAIL = 1.0
 WELL_HOLE = 2.0                   # around a well on another net, and around the resistors
 
@@ -433,9 +432,11 @@ def draw():
     def channel_height(channel):
         order, _ = tracks[channel]
         count = sum(n for n, _ in order)
-        return (max(count, 1) - 1) * (MAIN_PITCH if channel == "C2" else OUTER_PITCH)
+        return (max(count, 1) - 1) * PITCH
 
-    clearance = BAR[1] + 0.5
+    # A landing pad may reach over a poly bar: gate contacts and the wires of other
+    # nets never share an x.
+    clearance = BAR[1] + 0.27
     y = {}
     y["NL_TOP"] = RAIL + 0.3 + BAR[1] + heights["NL"]
     y["C1"] = y["NL_TOP"] + clearance
@@ -449,12 +450,11 @@ def draw():
 
     track_y = {}
     for channel, (order, _) in tracks.items():
-        pitch = MAIN_PITCH if channel == "C2" else OUTER_PITCH
         top = y[channel] + channel_height(channel)
         offset = 0
         for count, places in order:
             for net, number in places.items():
-                track_y[(channel, net)] = top - (offset + number) * pitch
+                track_y[(channel, net)] = top - (offset + number) * PITCH
             offset += count
 
     left, right = -1.0, band_right + 1.0
