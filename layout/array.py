@@ -144,12 +144,19 @@ PITCH = 0.56                      # Metal2 tracks
 TRACK_END = 0.3                   # track beyond its last landing
 TRACK_GAP = 0.6                   # between two nets on one track
 RISER = 0.3                       # Metal3 riser
-DEVICE_GAP = 0.45
+DEVICE_GAP = 0.3
 GATE_X = 0.2                      # gate contact from the slot's left edge
-DEVICE_X = 0.75                   # device from the slot's left edge
+DEVICE_X = 0.55                   # device from the slot's left edge
 BAR = (0.18, 0.48)                # poly bar from the device's edge, against the fingers' ends
 RAIL = 1.0
 WELL_HOLE = 2.0                   # around a well on another net, and around the resistors
+
+
+def fail(message):
+    # KLayout ends with code 0 on sys.exit from a macro, so leave through os._exit.
+    print(message, file=sys.stderr)
+    sys.stderr.flush()
+    os._exit(1)
 
 
 def snap(value):
@@ -187,7 +194,7 @@ class Array:
         if key not in self.variants:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
-                sys.exit(f"array.py: PCell {name} not found; is KLAYOUT_PATH set to the kit?")
+                fail(f"array.py: PCell {name} not found; is KLAYOUT_PATH set to the kit?")
             self.variants[key] = cell
         return self.variants[key]
 
@@ -410,14 +417,24 @@ def draw():
 
     # keep risers off every pin column and off each other
     risers = riser_plan(pins, band_right)
-    placed = []
+    # Port pads on tracks first, at the middle of each port's landings; the risers
+    # keep clear of them.
+    pads = {}
+    riser_nets = {net for net, _, _ in risers}
+    for port in PORTS:
+        if port in ("vdd", "vss") or port in riser_nets:
+            continue
+        channel = next(c for c in ("C2", "C3", "C1") if any(p[0] == port and p[1] == c for p in pins))
+        xs = [p[2] for p in pins if p[0] == port and p[1] == channel]
+        pads[port] = (channel, snap((min(xs) + max(xs)) / 2))
+    placed = [x for _, x in pads.values()]
     for riser in risers:
         x = riser[1]
         taken = [pin[2] for pin in pins if pin[0] == riser[0]]
         while any(abs(x - other) < 0.55 for other in taken) or any(abs(x - other) < 1.0 for other in placed):
             x += 0.1
         if x > band_right:
-            sys.exit(f"array.py: no room for the riser of {riser[0]}")
+            fail(f"array.py: no room for the riser of {riser[0]}")
         riser[1] = snap(x)
         placed.append(riser[1])
 
@@ -629,14 +646,18 @@ def draw():
             array.square(VIA1, x - 0.2, ly, VIA)
             array.square(VIA2, x + 0.15, ly, VIA)
             x += 0.15
+        elif any(net == port for net, _, _ in risers):
+            # on the net's own riser
+            x, levels = next((x, levels) for net, x, levels in risers if net == port)
+            ys = [level_y(level, port) for level in levels]
+            ly = (min(ys) + max(ys)) / 2
         else:
-            channel = next(c for c in ("C2", "C3", "C1") if (c, port) in track_y)
+            channel, x = pads[port]
             ly = track_y[(channel, port)]
-            low, high = tracks[channel][1][port]
-            x = m3_free(array, (low + high) / 2, ly, ly, limit=(low - TRACK_END + 0.3, high + TRACK_END - 0.3))
             array.square(VIA2, x, ly, VIA)
-        array.box(METAL3, x - 0.25, ly - 0.15, x + 0.25, ly + 0.15)
-        array.m3.append((x - 0.25, ly - 0.15, x + 0.25, ly + 0.15))
+        if not any(net == port for net, _, _ in risers) or port in ("vdd", "vss"):
+            array.box(METAL3, x - 0.25, ly - 0.15, x + 0.25, ly + 0.15)
+            array.m3.append((x - 0.25, ly - 0.15, x + 0.25, ly + 0.15))
         array.box(METAL3_PIN, x - 0.15, ly - 0.15, x + 0.15, ly + 0.15)
         array.top.shapes(array.layer(METAL3_TEXT)).insert(db.DText(port, db.DTrans(snap(x), snap(ly))))
 
@@ -662,7 +683,7 @@ def m3_free(array, x, y1, y2, limit=None):
                 continue
             if clear(cx):
                 return snap(cx)
-    sys.exit(f"array.py: no room on Metal3 near x = {x:.2f}")
+    fail(f"array.py: no room on Metal3 near x = {x:.2f}")
 
 
 def crossings(wires):
@@ -720,7 +741,7 @@ def main():
     if drawn.crossings:
         for crossing in drawn.crossings[:20]:
             print("crossing:", crossing)
-        sys.exit(f"array.py: {len(drawn.crossings)} Metal1 wires of different nets meet")
+        fail(f"array.py: {len(drawn.crossings)} Metal1 wires of different nets meet")
     drawn.layout.write(os.path.join(out_dir, "pescal_array.gds"))
     lvs_schematic(out_dir)
     bbox = drawn.top.dbbox()
