@@ -83,8 +83,10 @@ meas tran dline trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
 set dlines = "$&dline"
 
 * RING AT THE SAME BIAS
+* The window holds twelve periods down to 0.6 GHz: the extracted line locked at a
+* weaker bias, where twenty nanoseconds held fewer.
 alter ven dc = {vdd}
-tran 2p 20n
+tran 2p 40n
 meas tran tring trig v(ring) val=$vh rise=4 targ v(ring) val=$vh rise=12
 let ratio = ($dlines/16)/(tring/8)
 let ratio_err_pct = (ratio - 1)*100

@@ -300,7 +300,7 @@ def floorplan(array):
     # REPLICA
     # Each V-to-I PMOS in its own well, the diodes after them, away from those wells.
     start = array.align()
-    for bn, bp, s in (("lvbn", "lvbp", "sl"), ("vbn", "vbp", "sr")):
+    for bn, s in (("lvbn", "sl"), ("vbn", "sr")):
         array.pairs([(REPLICA_V2I, None)], {"bn": bn, "s": s}, array.cursor["PS"] + WELL_HOLE)
     array.cursor["PL"] = array.cursor["PS"] + WELL_HOLE
     for bn, bp in (("lvbn", "lvbp"), ("vbn", "vbp")):
@@ -387,7 +387,7 @@ def assign_tracks(pins, risers):
     return tracks
 
 
-def riser_plan(pins, band_right):
+def riser_plan(pins):
     levels = {}
     for net, level, x, *_ in pins:
         levels.setdefault(net, {}).setdefault(level, []).append(x)
@@ -415,8 +415,8 @@ def draw():
     band_right = floorplan(array)
     pins = device_pins(array)
 
-    # keep risers off every pin column and off each other
-    risers = riser_plan(pins, band_right)
+    # RISERS AND PORT PADS
+    risers = riser_plan(pins)
     # Port pads on tracks first, at the middle of each port's landings; the risers
     # keep clear of them.
     pads = {}
@@ -430,6 +430,7 @@ def draw():
     placed = [x for _, x in pads.values()]
     for riser in risers:
         x = riser[1]
+        # off the net's own landings, so that no Via2 sits on a Via1
         taken = [pin[2] for pin in pins if pin[0] == riser[0]]
         while any(abs(x - other) < 0.55 for other in taken) or any(abs(x - other) < 1.0 for other in placed):
             x += 0.1
