@@ -1,17 +1,19 @@
 .subckt pescal_vcobias vbp vbn vtune fast vbpc vbnc vbpf vbnf vdd vss
 
 * COARSE FILTERS
-* 1 Mohm and 2 pF, 80 kHz. The bypass gates stay closed while fast is high, so the
-* capacitors follow the ring diodes (about 4 kohm each at tt) within tens of ns, and the
-* ring's enable charge comes from the diodes.
-XRFN vbn vbnc vss rhigh w=0.5u l=340u                     $ 1 Mohm, dense rhigh
-XCFN vbnc vss cap_cmim w=36.5u l=36.5u                    $ 2 pF
-XRFP vbp vbpc vss rhigh w=0.5u l=340u                     $ 1 Mohm
+* The bypass gates stay closed while fast is high, so the capacitors follow the ring
+* diodes within tens of ns and the ring's enable charge comes from the diodes.
+* The NMOS line sets the ring's speed, so its resistor is large: at 1 MHz its thermal
+* noise on the capacitor falls as the square root of R, and the diodes' noise as R.
+* The NMOS lines have no PMOS bypass. A PMOS would be off at these levels, and its
+* drain junction leaks into the 20 Mohm node at 105 C (about 3 mV on vbnc).
+XRFN vbn vbnc vss rhigh w=0.5u l=6800u                    $ 20 Mohm, dense rhigh
+XCFN vbnc vss cap_cmim w=36.5u l=36.5u                    $ 2 pF, no more, to keep the fast-mode settling of RV-6
+XRFP vbp vbpc vss rhigh w=0.5u l=340u                     $ 1 Mohm, the PMOS line barely moves the ring
 XCFP vbpc vdd cap_cmim w=36.5u l=36.5u                    $ referred to vdd like the PMOS gates
 XMFI fastb fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ small, static
 XMFIP fastb fast vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMBNN vbn fast vbnc vss sg13_lv_nmos w=1u l=0.13u ng=1    $ bypass, small to keep charge injection low
-XMBNP vbn fastb vbnc vdd sg13_lv_pmos w=2u l=0.13u ng=1    $ 2x for the weaker PMOS
+XMBNN vbn fast vbnc vss sg13_lv_nmos w=2u l=0.13u ng=1    $ bypass, NMOS alone at these low levels
 XMBPN vbp fast vbpc vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMBPP vbp fastb vbpc vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
@@ -20,29 +22,38 @@ XMBPP vbp fastb vbpc vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * vtune is held at mid-supply by the PLL filter's preset, so vmid is tied to it until release.
 XRM1 vdd vmid vss rhigh w=0.5u l=170u                     $ 500 kohm halves, 1.2 uA
 XRM2 vmid vss vss rhigh w=0.5u l=170u                     $ matched half
-XCM vmid vss cap_cmim w=52u l=52u                         $ 4 pF, keeps the divider noise off the fine lines
+XCM vmid vss cap_cmim w=52u l=52u                         $ 4 pF
 XMVN vmid fast vtune vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ start-up tie, small for little charge at release
 XMVP vmid fastb vtune vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * FINE V-TO-I
-* A degenerated NMOS pair compares vtune with mid-supply. Each tail is one ring unit
-* on vbnc, so at vtune = VDD/2 the pair splits evenly and the fine diodes, ring units
-* themselves, sit on the coarse lines, while the far ends run from zero to twice the
-* coarse current at every corner. The input devices work in weak inversion, so the
-* pair keeps its tails in saturation at 1.08 V.
-XMTA sa vbnc vss vss sg13_lv_nmos w=2u l=0.5u ng=1          $ one ring unit, ratiometric tail
-XMTB sb vbnc vss vss sg13_lv_nmos w=2u l=0.5u ng=1          $ twin tail
+* A degenerated NMOS pair compares vtune with mid-supply. Each tail is two ring units on
+* vbnc and one unit is taken off the output, so the fine diode carries one unit at
+* vtune = VDD/2, none at the bottom of the range and about 2.7 units at the top. The ring
+* slows little per unit near its top speed, so the range needs that much.
+XMTA sa vbnc vss vss sg13_lv_nmos w=4u l=0.5u ng=2          $ two ring units, ratiometric tail
+XMTB sb vbnc vss vss sg13_lv_nmos w=4u l=0.5u ng=2          $ twin tail
 XMIA pd vtune sa vss sg13_lv_nmos w=20u l=0.5u ng=8        $ wide for a low Vgs
 XMIB pe vmid sb vss sg13_lv_nmos w=20u l=0.5u ng=8         $ twin input at mid-supply
-XRD sa sb vss rppd w=0.5u l=64u                            $ 33 kohm sets Kfine
-XMPD pd pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2            $ W/L 16, small gates keep the fine lines fast
-XMPO vbnf pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2          $ 1:1 into the fine diode
-XMPE pe pe vdd vdd sg13_lv_pmos w=16u l=1u ng=2            $ same load on both sides
+XRD sa sb vss rppd w=0.5u l=145u                           $ 75 kohm sets Kfine
+XMPD pd pd vdd vdd sg13_lv_pmos w=48u l=6u ng=4            $ W/L 8, long against DIBL
+XMPO po pd vdd vdd sg13_lv_pmos w=48u l=6u ng=4            $ 1:1 into the fine diode
+XMPK vfd vss po vdd sg13_lv_pmos w=4u l=2u ng=1             $ cascode at a grounded gate, puts XMPO near XMPD's Vds
+XMPE pe pe vdd vdd sg13_lv_pmos w=48u l=6u ng=4            $ same load on both sides
+XMSF vfd vbnc vss vss sg13_lv_nmos w=2u l=0.5u ng=1         $ one unit taken off
 
-* FINE DIODES
-* Ring units at the unit current, as the ring diodes, so they are fast. The fine
-* lines are not filtered.
-XMDNF vbnf vbnf vss vss sg13_lv_nmos w=2u l=0.5u ng=1       $ one NMOS unit
-XMMNF vbpf vbnf vss vss sg13_lv_nmos w=2u l=0.5u ng=1       $ 1:1 into the PMOS diode
-XMDPF vbpf vbpf vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1       $ one PMOS unit
+* FINE DIODE AND FILTER
+* The V-to-I's own noise is filtered by XRF and the capacitors on vbnf. vtune reaches vbnf
+* directly through XCC, whose share of the capacitance on vbnf equals the V-to-I's gain at
+* mid vtune, so the fine line has no pole inside the PLL bandwidth.
+XMDNF vfd vfd vss vss sg13_lv_nmos w=2u l=0.5u ng=1         $ one NMOS unit
+XRF vfd vbnf vss rhigh w=0.5u l=5440u                      $ 16 Mohm, its noise is the branch's main term
+XCF vbnf vss cap_cmim w=27u l=27u                          $ 1.1 pF
+XCC vtune vbnf cap_cmim w=18.2u l=18.2u                    $ 0.5 pF, vtune's direct path
+XMBFN vfd fast vbnf vss sg13_lv_nmos w=2u l=0.13u ng=1     $ bypass while fast is high, as on vbnc
+
+* PMOS FINE LINE
+* Two units each, so that vbpf follows vbnf well past the PLL bandwidth
+XMMNF vbpf vbnf vss vss sg13_lv_nmos w=4u l=0.5u ng=2       $ two NMOS units
+XMDPF vbpf vbpf vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      $ two PMOS units
 .ends pescal_vcobias

@@ -1,0 +1,145 @@
+ringbias: fine lines against vtune at the locked bias, fine-to-coarse current and the bias current
+
+* SUPPLY AND STIMULUS
+Vdd vdd 0 {vdd}
+Vddb vddb 0 {vdd}
+Vsrc src 0 pulse(0 {vdd} 1n 50p 50p 20n 40n)
+Rsrc src refin 50
+Xrefbuf ref refin vdd 0 sg13g2_buf_2
+Vc vcset 0 0.6
+Rc vcset vctrl 10k
+Vtn vtset 0 {vdd/2} ac 1
+Rtn vtset vtune 10k
+Ven enset 0 0
+Xenbuf en enset vdd 0 sg13g2_buf_1
+Vfast fastset 0 0
+Xfastbuf fast fastset vdd 0 sg13g2_buf_1
+
+* DEVICE UNDER TEST
+* pescal_vcobias has its own supply source, so that its current is read alone.
+Xarray ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 vctrl en ring vbn vbp vbnc vbpc vbnf vbpf vdd 0 pescal_array
+Xbias vbp vbn vtune fast vbpc vbnc vbpf vbnf vddb 0 pescal_vcobias
+
+* UNIT PROBES
+* One ring unit on each line, drains held at mid-supply, so the fine and coarse units are
+* compared at the same drain voltage as in a ring stage.
+Vpnc pnc 0 {vdd/2}
+Xpnc pnc vbnc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+Vpnf pnf 0 {vdd/2}
+Xpnf pnf vbnf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+Vppc ppc 0 {vdd/2}
+Xppc ppc vbpc vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+Vppf ppf 0 {vdd/2}
+Xppf ppf vbpf vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+
+* LOADS
+* Taps 1 to 15 go to the sequencer's flops, tap16 to the PFD and ring to the output
+* buffer. Kit inverters stand in for those inputs.
+Xl1 l1 tap1 vdd 0 sg13g2_inv_1
+Xl2 l2 tap2 vdd 0 sg13g2_inv_1
+Xl3 l3 tap3 vdd 0 sg13g2_inv_1
+Xl4 l4 tap4 vdd 0 sg13g2_inv_1
+Xl5 l5 tap5 vdd 0 sg13g2_inv_1
+Xl6 l6 tap6 vdd 0 sg13g2_inv_1
+Xl7 l7 tap7 vdd 0 sg13g2_inv_1
+Xl8 l8 tap8 vdd 0 sg13g2_inv_1
+Xl9 l9 tap9 vdd 0 sg13g2_inv_1
+Xl10 l10 tap10 vdd 0 sg13g2_inv_1
+Xl11 l11 tap11 vdd 0 sg13g2_inv_1
+Xl12 l12 tap12 vdd 0 sg13g2_inv_1
+Xl13 l13 tap13 vdd 0 sg13g2_inv_1
+Xl14 l14 tap14 vdd 0 sg13g2_inv_1
+Xl15 l15 tap15 vdd 0 sg13g2_inv_1
+Xl16 l16 tap16 vdd 0 sg13g2_inv_1
+Xlring lring ring vdd 0 sg13g2_inv_2
+
+.option method=trap
+
+.control
+set num_threads=1
+save v(ref) v(tap16) v(vdd) v(vtune) v(vbnf) v(vbpf) i(vpnc) i(vpnf) i(vppc) i(vppf) i(vddb)
+
+* LINE LOCK
+* The same bisection of vctrl for a 10 ns line as in the pretune testbench, ring held off
+let lo = 0
+let hi = 0
+let dlo = 0
+let dhi = 100e-9
+let count = 0
+let vx = 0
+let dl = 0
+let vtop = 0
+op
+let half = v(vdd)/2
+set vh = "$&half"
+let hi = 2*half
+while count < 11
+  let vx = (lo + hi)/2
+  alter vc dc = vx
+  tran 20p 34n
+  let dl = 100e-9
+  meas tran vtop max v(tap16)
+  if vtop > $vh
+    meas tran dl trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
+  end
+  if dl > 10e-9
+    let hi = vx
+    let dhi = dl
+  else
+    let lo = vx
+    let dlo = dl
+  end
+  let count = count + 1
+end
+let vlock = lo + (hi - lo)*(10e-9 - dlo)/(dhi - dlo)
+set vlocks = "$&vlock"
+alter vc dc = vlock
+
+* BIAS AT MID VTUNE
+* The ring is enabled, so every stage's gates load the lines. Its DC point has every
+* node near mid-supply.
+alter ven dc = {vdd}
+op
+let ratio_n = i(vpnf)/i(vpnc)
+let ratio_p = i(vppf)/i(vppc)
+let fine_ratio_err_pct = abs(ratio_n - 1)*100
+let vcobias_ua = -i(vddb)*1e6
+set rns = "$&ratio_n"
+set rps = "$&ratio_p"
+set errs = "$&fine_ratio_err_pct"
+set ibs = "$&vcobias_ua"
+
+* FINE LINES AGAINST VTUNE
+* vbpf falls as vtune rises, so its lag is read from its inverse.
+ac dec 20 1e3 1e8
+let hn = v(vbnf)/v(vtune)
+let hp = -v(vbpf)/v(vtune)
+let phn = 180/pi*cph(hn)
+let php = 180/pi*cph(hp)
+let mn = mag(hn)
+let mp = mag(hp)
+meas ac phn5 find phn at=5e6
+meas ac php5 find php at=5e6
+meas ac mn5 find mn at=5e6
+meas ac mp5 find mp at=5e6
+meas ac mnlo find mn at=1e3
+meas ac mplo find mp at=1e3
+let lag_n_deg = -phn5
+let lag_p_deg = -php5
+let flat_n = mn5/mnlo
+let flat_p = mp5/mplo
+
+echo "vctrl_lock = $vlocks"
+echo "fine_coarse_ratio_n = $rns"
+echo "fine_coarse_ratio_p = $rps"
+echo "fine_ratio_err_pct = $errs"
+echo "vcobias_ua = $ibs"
+echo "vbnf_gain_1k = $&mnlo"
+echo "vbpf_gain_1k = $&mplo"
+echo "vbnf_lag_5m_deg = $&lag_n_deg"
+echo "vbpf_lag_5m_deg = $&lag_p_deg"
+echo "vbnf_flat_5m = $&flat_n"
+echo "vbpf_flat_5m = $&flat_p"
+.endc
+.end
