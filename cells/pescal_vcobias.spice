@@ -6,9 +6,9 @@
 * The NMOS line sets the ring's speed, so its resistor is large: at 1 MHz its thermal
 * noise on the capacitor falls as the square root of R, and the diodes' noise as R.
 * The NMOS lines have no PMOS bypass. A PMOS would be off at these levels, and its
-* drain junction leaks into the 20 Mohm node at 105 C (about 3 mV on vbnc).
+* drain junction leaks into the 20 Mohm node at 105 C (a few mV on vbnc).
 XRFN vbn vbnc vss rhigh w=0.5u l=6800u                    $ 20 Mohm, dense rhigh
-XCFN vbnc vss cap_cmim w=36.5u l=36.5u                    $ 2 pF, no more, to keep the fast-mode settling of RV-6
+XCFN vbnc vss cap_cmim w=36.5u l=36.5u                    $ 2 pF, a larger one slows the settling while fast is high
 XRFP vbp vbpc vss rhigh w=0.5u l=340u                     $ 1 Mohm, the PMOS line barely moves the ring
 XCFP vbpc vdd cap_cmim w=36.5u l=36.5u                    $ referred to vdd like the PMOS gates
 XMFI fastb fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ small, static
