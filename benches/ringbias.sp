@@ -58,7 +58,7 @@ Xlring lring ring vdd 0 sg13g2_inv_2
 
 .control
 set num_threads=1
-save v(ref) v(tap16) v(vdd) v(vtune) v(vbnf) v(vbpf) i(vpnc) i(vpnf) i(vppc) i(vppf) i(vddb)
+save v(ref) v(tap16) v(vdd) v(vtset) v(vtune) v(vbnf) v(vbpf) i(vpnc) i(vpnf) i(vppc) i(vppf) i(vddb)
 
 * LINE LOCK
 * The same bisection of vctrl for a 10 ns line as in the pretune testbench, ring held off
@@ -130,6 +130,12 @@ let lag_p_deg = -php5
 let flat_n = mn5/mnlo
 let flat_p = mp5/mplo
 
+* vtune's load on the PLL filter, from the current through Rtn
+let yin = (v(vtset) - v(vtune))/10e3/v(vtune)
+let cin = imag(yin)/(2*pi*frequency)
+meas ac cin5 find cin at=5e6
+let vtune_cin_ff = cin5*1e15
+
 echo "vctrl_lock = $vlocks"
 echo "fine_coarse_ratio_n = $rns"
 echo "fine_coarse_ratio_p = $rps"
@@ -141,5 +147,6 @@ echo "vbnf_lag_5m_deg = $&lag_n_deg"
 echo "vbpf_lag_5m_deg = $&lag_p_deg"
 echo "vbnf_flat_5m = $&flat_n"
 echo "vbpf_flat_5m = $&flat_p"
+echo "vtune_cin_ff = $&vtune_cin_ff"
 .endc
 .end

@@ -28,19 +28,24 @@ XMVP vmid fastb vtune vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * FINE V-TO-I
 * A degenerated NMOS pair compares vtune with mid-supply. Each tail is two ring units on
-* vbnc and one unit is taken off the output, so the fine diode carries one unit at
+* vbnc. The fine diode gets the A side less half the B side, so it carries one unit at
 * vtune = VDD/2, none at the bottom of the range and about 2.7 units at the top. The ring
 * slows little per unit near its top speed, so the range needs that much.
+* At 1.08 V the tails sit at a low Vds and copy short of two units. Taking half the B side
+* off, and not one unit, keeps that shortfall from being doubled at the output.
 XMTA sa vbnc vss vss sg13_lv_nmos w=4u l=0.5u ng=2          $ two ring units, ratiometric tail
 XMTB sb vbnc vss vss sg13_lv_nmos w=4u l=0.5u ng=2          $ twin tail
 XMIA pd vtune sa vss sg13_lv_nmos w=20u l=0.5u ng=8        $ wide for a low Vgs
 XMIB pe vmid sb vss sg13_lv_nmos w=20u l=0.5u ng=8         $ twin input at mid-supply
-XRD sa sb vss rppd w=0.5u l=145u                           $ 75 kohm sets Kfine
+XRD sa sb vss rppd w=0.5u l=220u                           $ 114 kohm sets Kfine
 XMPD pd pd vdd vdd sg13_lv_pmos w=48u l=6u ng=4            $ W/L 8, long against DIBL
 XMPO po pd vdd vdd sg13_lv_pmos w=48u l=6u ng=4            $ 1:1 into the fine diode
 XMPK vfd vss po vdd sg13_lv_pmos w=4u l=2u ng=1             $ cascode at a grounded gate, puts XMPO near XMPD's Vds
-XMPE pe pe vdd vdd sg13_lv_pmos w=48u l=6u ng=4            $ same load on both sides
-XMSF vfd vbnc vss vss sg13_lv_nmos w=2u l=0.5u ng=1         $ one unit taken off
+XMPE pe pe vdd vdd sg13_lv_pmos w=48u l=6u ng=4            $ B side diode, same load as the A side
+XMPS ps pe vdd vdd sg13_lv_pmos w=24u l=6u ng=2            $ half the B side
+XMPSK nb vss ps vdd sg13_lv_pmos w=4u l=2u ng=1            $ cascode as XMPK
+XMNB nb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1            $ unit diode
+XMSF vfd nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1           $ takes half the B side off the output
 
 * FINE DIODE AND FILTER
 * The V-to-I's own noise is filtered by XRF and the capacitors on vbnf. vtune reaches vbnf
