@@ -54,6 +54,7 @@ Xl15 l15 tap15 vdd 0 sg13g2_inv_1
 Xl16 l16 tap16 vdd 0 sg13g2_inv_1
 Xlring lring ring vdd 0 sg13g2_inv_2
 
+* INTEGRATION
 .option method=trap
 
 .control
