@@ -190,11 +190,13 @@ array and its bias at tt. Figures are from the schematic unless marked.
    * - RV-7
      - The fine lines lagged vtune by 47 and 106 deg at 5 MHz inside the PLL loop.
      - pll_pm, rows 1, 6
-     - The fine diodes are ring units at the unit current, and the fine V-to-I's PMOS mirror
-       is W/L 16 at L 1 um instead of W 128 um at L 4 um (a pole near 2.5 MHz).
-     - No AC run of the fine lines yet. Lock testbench at tt: with the large mirror the
-       16-cycle averages rang with a 280 ns period after release; with the small one they
-       approach 1.6 GHz without ringing, but slowly (1.597 GHz at the end of the run).
+     - The V-to-I's output reaches vbnf through 16 Mohm and 1.1 pF, and vtune reaches vbnf
+       directly through 0.5 pF, sized to the V-to-I's gain at mid vtune, so the fine line has
+       no pole inside the PLL's bandwidth. The PMOS fine line runs on two units.
+     - ringbias testbench at tt (schematic): vbnf lags vtune by 0 deg and vbpf by 9.0 deg at
+       5 MHz; fine current 1.0035 times a coarse unit at mid vtune (0.78 at ss_cold). Lock
+       testbench at tt: 980 ns, ring 1.742 GHz 20 ns after release. The filter and the model
+       do not include this response yet.
    * - RV-8
      - Line gain and bias poles far from the model's: per-cycle gain up to 1.7 and bias poles
        of 17 and 43 ns.
@@ -212,9 +214,12 @@ array and its bias at tt. Figures are from the schematic unless marked.
    * - RV-10
      - The fine branch alone gave about -74.5 dBc/Hz at 1 MHz.
      - row 5
-     - Not mended yet: the fine branch still drives half of each stage.
-     - pnoise testbench at tt (schematic, before the mirror change): -76.4 dBc/Hz, fine
-       branch 74%, coarse lines 14%, ring NMOS paths 11%. Not met; listed.
+     - The fine V-to-I's own noise is filtered (16 Mohm, about 1.7 pF in all) with vtune fed
+       forward, and the coarse NMOS filter is 20 Mohm. A smaller fine share would not help,
+       since the branch's noise is its input-referred noise times Kfine.
+     - pnoise testbench (schematic): -85.85 dBc/Hz at tt (ring NMOS units 82%, fine branch 9%,
+       ring PMOS 7%, coarse 2%), -87.2 at ss_cold, -76.8 at ff_cold (ring NMOS units 93%, in
+       weak inversion). ss_hot not run. Met at tt and ss_cold; listed for the rest.
    * - RV-11
      - The lock testbench's supply current leaves out the sequencer.
      - row 7

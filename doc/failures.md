@@ -157,3 +157,21 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: in the crossings runs the pump's up current is 15.1 uA against 20.25 at tt at ss_cold, and 100 ns after the supply ramp it gives 39% of its settled current (47% at ss_bcs, 127% at tt).
 - Cause: its reference current is (VDD - Vgs)/R, which falls at low supply and high threshold, and the start-up branches stop near a current that is itself low there.
 - Fix: not done.
+
+## Fine branch: its noise does not depend on its share of the ring
+
+- What failed: the pnoise testbench gave -75.2 dBc/Hz at tt with the fine branch alone at -76.2.
+- Cause: for a given Kfine the branch's noise is the V-to-I's input-referred noise (about 130 nV/sqrt(Hz), a weak-inversion mirror and diode at one unit current) times Kfine. Fewer fine units would not change it.
+- Fix: the V-to-I's output is filtered (16 Mohm, about 1.7 pF in all) and vtune is fed forward to vbnf through 0.5 pF sized to the V-to-I's gain. The branch is now -96.3 dBc/Hz and the total -85.85 dBc/Hz at tt.
+
+## Fine V-to-I: its current at mid vtune
+
+- What failed: the fine current at mid vtune was 7% over a coarse unit at tt, and 0.57 of it at ss_cold.
+- Cause: DIBL between the PMOS mirror's diode (0.45 V) and its output (0.88 V), doubled by subtracting a unit at the output; at 1.08 V the tails sit at about 0.16 V and copy short.
+- Fix: mirrors at L 6 um with a grounded-gate cascode (1.0035 at tt), and half the B side subtracted instead of a unit (0.78 at ss_cold, still open).
+
+## Coarse filter: leakage at 105 C on the large resistors
+
+- What failed: with 20 Mohm on vbnc the PMOS bypass switches' drain junctions put a few mV on the filtered line at 105 C.
+- Cause: junction leakage of devices that are off at these low levels anyway.
+- Fix: NMOS-only bypass on the NMOS lines. Stage one's PMOS gate switches in the array still leak (pending).
