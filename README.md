@@ -29,15 +29,15 @@ ref_in ─inbuf─ref─┬────────────────► d
 
 ## Results
 
-Every figure below comes from the schematic (nothing is drawn yet) or from the model, as marked. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. "The last whole run" is one `.ci/run` in a fresh clone of the tree just before the mid-supply tie went in (it changes the lock, not the pretune figures). The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
+Every figure below comes from the schematic or from the model, as marked; the array is drawn (layout/array.py, DRC clean and matching in LVS) but its extracted netlist misses its own ratio row, so the benches still simulate the schematic. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. "The last whole run" is one `.ci/run` in a fresh clone of an earlier tree (before the filtered fine lines). The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
 
 | Row | Limit | Result now | Source, run |
 |---|---|---|---|
-| (1) lock time, every corner (lock_tt at tt) | 1000 ns | 730 ns at tt (ring 1.658 GHz 20 ns after release, first PLL pump pulse 1.09 ns up); the other corners not closed | schematic, lock testbench |
-| (2) pretune error, mismatch | 8% | 2.1% at tt (nominal); 14.5% at ss_hot, 18.3% at ss_cold and 26.6% at ff_cold in the last whole run, so the corners are not closed | schematic, pretune testbench |
-| (3) fine-tune range up and down | 12% each | 15.8% and 28.9% at tt, Kfine 1.64 GHz/V (fast low); at least 16.6% and 25.8% at the other corners in the last whole run | schematic, pretune testbench |
+| (1) lock time, every corner (lock_tt at tt) | 1000 ns | 980 ns at tt (ring 1.742 GHz 20 ns after release, first PLL pump pulse 0.92 ns up); 830 ns at ss_hot in the last whole run; ss_cold and ff_cold missed | schematic, lock testbench |
+| (2) pretune error, mismatch | 8% | 0.5% at tt (nominal); 20.2% at ss_cold and 24.7% at ff_cold; the replica does not track the corners (doc/failures.md) | schematic, pretune testbench |
+| (3) fine-tune range up and down | 12% each | 18.9% and 28.1% at tt, Kfine 1.32 GHz/V (fast low); 17.1% and 33.3% at ss_cold, 49.6% and 39.8% at ff_cold (Kfine 4.0) | schematic, pretune testbench |
 | (4) DLL delay, four starts | 0.98 to 1.02 periods | 1.011 periods at tt from power-up (dll_start 0); the other starts and corners not closed | schematic, dll testbench |
-| (5) phase noise at 1 MHz | -85 dBc/Hz | -76.4 dBc/Hz at tt, an estimate from .noise: fine branch 74%, coarse lines 14%, ring NMOS paths 11% (run before the fine V-to-I's mirror was made smaller) | schematic, pnoise testbench |
+| (5) phase noise at 1 MHz | -85 dBc/Hz | -85.85 dBc/Hz at tt (ring NMOS units 82%, fine branch 9%), -87.2 at ss_cold, -76.8 at ff_cold, an estimate from .noise | schematic, pnoise testbench |
 | (6) jitter, 10 kHz to 40 MHz | 5 ps | not measured: the model bench has no simulated array parameters yet | model |
 | (7) supply current at tt | 1.2 mA | 0.515 mA over the 16 cycles after lock, without the sequencer, which runs in d_cosim and draws no current there | schematic, lock testbench |
 | PLL phase margin | 50 deg | not measured, as row (6) | model |
@@ -47,7 +47,7 @@ Every figure below comes from the schematic (nothing is drawn yet) or from the m
 | sequencer bench failures and unknown outputs | 0 | 0 and 0 | Icarus, seqbench |
 | sequencer flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.470 ns, 0.049 ns | stock OpenROAD flow, slow and fast corners, 5% derate, seqflow |
 
-Design checks at tt (schematic): the line cell delays 1.054 times ten ring stages (cellratio testbench, before the V-to-I resistor went from 39 to 50 kohm), the DLL pump comes up to 127% and 104% of its settled current 100 and 200 ns after a supply ramp (cp testbench), and the PLL's detector answers the divider's release with a 1.37 ns up pulse against a 0.35 ns dn pulse (pfd testbench).
+Design checks (schematic): at the line's lock bias the line cell delays 1.02 times ten ring stages at tt, 0.855 at ss_hot, 0.818 at ss_cold and 1.265 at ff_cold (cellratio testbench); the cellmode testbench traces that spread to the cell's rest time between edges (doc/failures.md). The fine lines lag vtune by 0 and 9 deg at 5 MHz (ringbias testbench, tt). The DLL pump comes up to 127% and 104% of its settled current 100 and 200 ns after a supply ramp (cp testbench, tt), and the PLL's detector answers the divider's release with a 1.37 ns up pulse against a 0.35 ns dn pulse (pfd testbench, tt). Each block's testbench at the crossings of process, supply, temperature and passives is in doc/crossings.md (`make crossings`, outside CI).
 
 The DLL and lock testbenches run trap integration at reltol 1e-3, which at tt gave a DLL delay within 0.3% of a period of gear at reltol 1e-4 in a third of the CPU time. The frequency testbenches (pretune, cellratio, pnoise) keep reltol 1e-4.
 
