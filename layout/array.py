@@ -732,7 +732,7 @@ def save_image(array, image_path, bands=4):
         view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(image_path, 1200, 1150, oversampling=2)
+    view.save_image_with_options(image_path, 800, 770, oversampling=2)
 
 
 def main():
