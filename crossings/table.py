@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 CONDITIONS = ["tt", "ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs"]
-CORNER = {"tt": "tt", "ss_cold": "ss_cold", "ff_hot_low": "ff_cold", "ss_bcs": "ss_bcs", "ff_wcs": "ff_wcs"}
+RUN_CORNER = {"ff_hot_low": "ff_cold"}  # the corner that a condition's run folders are named after, where it differs
 BENCHES = ["inbuf", "cp", "cpbuf", "pfd", "divider", "vcobuf", "pll_lf", "cellratio", "dll"]
 SWEPT = {"vdd", "temp", "dll_start"}  # set by the condition itself, not a case of the bench
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)")
@@ -56,7 +56,7 @@ def read_condition(folder, bench, condition):
     figures = {}
     runs = sorted((folder / name / "spec" / bench).glob("*/"))
     for run in runs:
-        case = case_of(run.name, CORNER[condition])
+        case = case_of(run.name, RUN_CORNER.get(condition, condition))
         for figure, values in figures_of(run).items():
             figures[(figure, case)] = shown(values)
 
