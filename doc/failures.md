@@ -175,3 +175,9 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: with 20 Mohm on vbnc the PMOS bypass switches' drain junctions put a few mV on the filtered line at 105 C.
 - Cause: junction leakage of devices that are off at these low levels anyway.
 - Fix: NMOS-only bypass on the NMOS lines. Stage one's PMOS gate switches in the array still leak (pending).
+
+## Replica: starving devices on the output side
+
+- What failed: a cell with the switches at the rails and the starving units between the switches and the output (so that the output ramps at the unit current, with no charge sharing), tried in a scratch copy of the cellmode deck at tt. With the present unit sizes (5 um and 2 um at L 0.5 um) a line cell needed about 12 uA a unit for a slope of only 0.09 V/ns, and with units of 2 um and 0.8 um at L 0.5 um a ring of five stages ran with a period of about 3 ns at 40 uA a unit.
+- Cause: the starving drains now load the output, about 90 to 140 fF a stage measured from the slopes, so a 62.5 ps stage needs several times the ring's current budget.
+- Fix: not found. A unit of that kind needs starving devices of a few hundred nm with a matching argument of their own, and a new bias (about ten times today's unit current). It was stopped there, since pretune and lock at ss and ff are already pending after three recorded attempts.
