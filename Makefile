@@ -1,5 +1,4 @@
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all setup rtl layout lock test pytest signoff bench crossings clean
@@ -46,10 +45,15 @@ test: setup rtl layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The array's configuration runs beside the whole circuit's on two cores, since its DRC,
+# LVS and extraction are single-threaded. Its report is printed after the other's.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build
+	@status=0; \
+	signoff run signoff/array.toml -j 2 > build/signoff_array.log 2>&1 & array=$$!; \
+	signoff run signoff/pescal.toml || status=1; \
+	wait $$array || status=1; \
+	cat build/signoff_array.log; exit $$status
 
 clean:
 	rm -rf build
