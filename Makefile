@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup rtl layout lock test pytest signoff bench crossings clean
+.PHONY: all setup rtl layout lock seqcurrent test pytest signoff bench crossings clean
 
 all: rtl layout
 
@@ -31,6 +31,11 @@ doc/pescal_array.png: build/layout/pescal_array.gds
 lock: setup rtl
 	signoff sim signoff/pescal.toml lock --corner $(CORNER) | tee build/lock_$(CORNER).log
 	$(PYTHON) -m pescal.lockplot build/signoff/pescal.sim.lock/spec/lock/$(CORNER)/lock.txt build/lock_$(CORNER).png
+
+# The sequencer's supply current at tt, which the lock testbench draws through an include
+seqcurrent:
+	signoff sim signoff/pescal.toml seqcurrent --corner tt --samples 0 -j 1 --out build/seqcurrent
+	$(PYTHON) -m pescal.seqcurrent include build/seqcurrent/spec/seqcurrent/tt/command.log benches/seqcurrent.inc
 
 # One bench at one corner while designing: make bench BENCH=cellratio CORNER=ss_hot
 bench: rtl layout

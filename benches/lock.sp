@@ -20,6 +20,10 @@ vload vload 0 {vdd}
 xtree tree clk_out vload 0 sg13g2_buf_16
 ctree tree 0 50f  $ estimated wire load of the clock tree input
 
+* The sequencer runs in d_cosim and draws nothing, so its mean current in LOCKED at tt (make
+* seqcurrent) is drawn here from the measured supply, at every corner and from the start.
+.include $ROOT/benches/seqcurrent.inc
+
 * INTEGRATION
 * The loops set the frequency, so trap at reltol 1e-3 serves here. The open-loop frequency
 * testbenches keep the accurate setting.

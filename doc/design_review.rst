@@ -223,8 +223,14 @@ array and its bias at tt. Figures are from the schematic unless marked.
    * - RV-11
      - The lock testbench's supply current leaves out the sequencer.
      - row 7
-     - Not mended yet. The lock testbench gives 0.515 mA at tt without it.
-     - Listed in signoff/pending (logic-supply-current).
+     - The lock testbench draws the sequencer's mean current in LOCKED from its measured supply
+       through a DC source, which make seqcurrent writes from the seqcurrent testbench at tt.
+       lock.idd_ma now includes it.
+     - seqcurrent testbench (schematic of the synthesised logic on the kit's cells, with the
+       flow's clock tree shape and estimated wire loads), mean over 8 reference cycles in
+       LOCKED: 247.4 uA at tt, about three times the hand estimate, and 216.4, 214.0 and
+       285.0 uA at ss_hot, ss_cold and ff_cold. The lock testbench gave 0.515 mA at tt without
+       it and has not been run with it yet.
    * - RV-12
      - The model bench's block decks are text inside Python, and a nominal fallback let it
        print figures on stand-in parameters.
