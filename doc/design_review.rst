@@ -149,8 +149,9 @@ array and its bias at tt. Figures are from the schematic unless marked.
      - The lock and dll testbenches run trap at reltol 1e-3 with a 50 ps step limit. The
        open-loop frequency testbenches (pretune, cellratio) run trap at reltol 1e-4.
      - dll at tt, dll_start 0: 1.0113 periods in 4.2 CPU minutes (trap 1e-3) against 1.0142
-       in 11.9 (gear 1e-4). Lock run at tt: 25 to 28 CPU minutes. The lock time against the
-       accurate setting is not compared yet, since the circuit has not locked.
+       in 11.9 (gear 1e-4). Lock run at tt: 29.6 CPU minutes (980 ns). pretune at tt: 181 CPU
+       seconds with the false-position search and 5 ps ring steps, against 427 before (error
+       0.47% against 0.50%). The array's configuration runs beside the whole circuit's.
    * - RV-3
      - A failing measure served as the too-slow flag of the bisections, and the 14 ns ring
        window held too few edges below 0.86 GHz.

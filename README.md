@@ -29,17 +29,17 @@ ref_in ─inbuf─ref─┬────────────────► d
 
 ## Results
 
-Every figure below comes from the schematic or from the model, as marked; the array is drawn (layout/array.py, DRC clean and matching in LVS) but its extracted netlist misses its own ratio row, so the benches still simulate the schematic. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. "The last whole run" is one `.ci/run` in a fresh clone of an earlier tree (before the filtered fine lines). The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
+Every figure below comes from the schematic or from the model, as marked; the array is drawn (layout/array.py, DRC clean and matching in LVS) but its extracted netlist misses its own ratio row, so the benches still simulate the schematic. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. "The last whole run" is one `.ci/run` in a fresh clone of an earlier tree (a60aa75, with the filtered fine lines, before the sequencer's current was drawn in the lock testbench). The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
 
 | Row | Limit | Result now | Source, run |
 |---|---|---|---|
-| (1) lock time, every corner (lock_tt at tt) | 1000 ns | 980 ns at tt (ring 1.742 GHz 20 ns after release, first PLL pump pulse 0.92 ns up); 830 ns at ss_hot in the last whole run; ss_cold and ff_cold missed | schematic, lock testbench |
+| (1) lock time, every corner (lock_tt at tt) | 1000 ns | 980 ns at tt (ring 1.742 GHz 20 ns after release, first PLL pump pulse 0.92 ns up); 570 ns at ss_hot in the last whole run; ss_cold and ff_cold missed | schematic, lock testbench |
 | (2) pretune error, mismatch | 8% | 0.5% at tt (nominal); 20.2% at ss_cold and 24.7% at ff_cold; the replica does not track the corners (doc/failures.md) | schematic, pretune testbench |
 | (3) fine-tune range up and down | 12% each | 18.9% and 28.1% at tt, Kfine 1.32 GHz/V (fast low); 17.1% and 33.3% at ss_cold, 49.6% and 39.8% at ff_cold (Kfine 4.0) | schematic, pretune testbench |
 | (4) DLL delay, four starts | 0.98 to 1.02 periods | 1.011 periods at tt from power-up (dll_start 0); the other starts and corners not closed | schematic, dll testbench |
-| (5) phase noise at 1 MHz | -85 dBc/Hz | -85.85 dBc/Hz at tt (ring NMOS units 82%, fine branch 9%), -87.2 at ss_cold, -76.8 at ff_cold, an estimate from .noise | schematic, pnoise testbench |
+| (5) phase noise at 1 MHz | -85 dBc/Hz | -85.85 dBc/Hz at tt (ring NMOS units 82%, fine branch 9%), -87.44 at ss_hot and -87.20 at ss_cold in the last whole run, -76.80 at ff_cold, an estimate from .noise | schematic, pnoise testbench |
 | (6) jitter, 10 kHz to 40 MHz | 5 ps | not measured: the model bench has no simulated array parameters yet | model |
-| (7) supply current at tt | 1.2 mA | 0.515 mA over the 16 cycles after lock, without the sequencer, which runs in d_cosim and draws no current there | schematic, lock testbench |
+| (7) supply current at tt | 1.2 mA | 0.776 mA over the 16 cycles after lock, of which 0.247 mA is the sequencer's (a DC source in the lock testbench, from the seqcurrent testbench) | schematic, lock testbench; sequencer from its synthesised netlist on the kit's cells, seqcurrent testbench at tt |
 | PLL phase margin | 50 deg | not measured, as row (6) | model |
 | DLL phase margin | 60 deg | not measured, as row (6) | model |
 | pump buffer phase margin | 60 deg | at least 72.2 deg over the four corners | schematic, cpbuf testbench, four corners, with the pump's start-up branches |
@@ -49,7 +49,7 @@ Every figure below comes from the schematic or from the model, as marked; the ar
 
 Design checks (schematic): at the line's lock bias the line cell delays 1.02 times ten ring stages at tt, 0.855 at ss_hot, 0.818 at ss_cold and 1.265 at ff_cold (cellratio testbench); the cellmode testbench traces that spread to the cell's rest time between edges (doc/failures.md). The fine lines lag vtune by 0 and 9 deg at 5 MHz (ringbias testbench, tt). The DLL pump comes up to 127% and 104% of its settled current 100 and 200 ns after a supply ramp (cp testbench, tt), and the PLL's detector answers the divider's release with a 1.37 ns up pulse against a 0.35 ns dn pulse (pfd testbench, tt). Each block's testbench at the crossings of process, supply, temperature and passives is in doc/crossings.md (`make crossings`, outside CI).
 
-The DLL and lock testbenches run trap integration at reltol 1e-3, which at tt gave a DLL delay within 0.3% of a period of gear at reltol 1e-4 in a third of the CPU time. The frequency testbenches (pretune, cellratio, pnoise) keep reltol 1e-4.
+The DLL and lock testbenches run trap integration at reltol 1e-3, which at tt gave a DLL delay within 0.3% of a period of gear at reltol 1e-4 in a third of the CPU time. The frequency testbenches (pretune, cellratio, pnoise) keep reltol 1e-4. The pretune testbench finds the line's lock point by halving and then false position, and runs the ring with steps of at most 5 ps: at tt it took 181 CPU seconds against 427 before, with the error 0.47% against 0.50%.
 
 ## Running it
 
