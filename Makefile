@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup rtl layout lock test pytest signoff bench crossings clean
+.PHONY: all setup rtl layout lock test pytest signoff bench crossings offsets clean
 
 all: rtl layout
 
@@ -39,6 +39,11 @@ bench: rtl layout
 # Design testbenches at tt and where the corners cross, two runs at a time (not part of make test)
 crossings: rtl
 	bash crossings/run.sh
+
+# Lock testbench at tt and ss_hot from four divider phases and with the ring 8% fast and slow,
+# three runs at a time (not part of make test)
+offsets: rtl
+	bash offsets/run.sh
 
 # TESTS
 test: setup rtl layout pytest signoff

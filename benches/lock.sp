@@ -20,6 +20,25 @@ vload vload 0 {vdd}
 xtree tree clk_out vload 0 sg13g2_buf_16
 ctree tree 0 50f  $ estimated wire load of the clock tree input
 
+* START CASES
+.param div_phase=0 ring_offset=0  $ both 0 in the sign-off run
+* A kit PMOS holds div_rst high for div_phase quarters of a 10 ns period past its release (fast's fall plus 10 ns).
+.if (div_phase > 0)
+aholdin [xtop.fast] [fast_digital] hold_adc
+aholddelay fast_digital hold_digital hold_delay
+aholdout [hold_digital] [hold_gate] hold_dac
+xhold xtop.div_rst hold_gate vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8  $ div_rst at 1.13 V against the bridge buffer at tt
+.model hold_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+.model hold_delay d_inverter rise_delay={10n+2.5n*div_phase} fall_delay=10p
+.model hold_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+.endif
+* A kit device of ring_offset um on the ring diode adds a share of its current (positive) or steals one (negative).
+.if (ring_offset > 0)
+xoffset xtop.vbn xtop.vbp vdd vdd sg13_lv_pmos w={ring_offset*1u} l=0.5u ng=1
+.elseif (ring_offset < 0)
+xoffset xtop.vbn xtop.vbn 0 0 sg13_lv_nmos w={-ring_offset*1u} l=0.5u ng=1
+.endif
+
 * INTEGRATION
 * The loops set the frequency, so trap at reltol 1e-3 serves here. The open-loop frequency
 * testbenches keep the accurate setting.

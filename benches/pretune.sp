@@ -20,6 +20,15 @@ Xarray ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap16 vctrl en ring vbn vbp vbnc vbpc vbnf vbpf vdd 0 pescal_array
 Xbias vbp vbn vtune fast vbpc vbnc vbpf vbnf vdd 0 pescal_vcobias
 
+* RING OFFSET
+* Same bench-side device as in the lock testbench, so that its width can be set here.
+.param ring_offset=0
+.if (ring_offset > 0)
+Xoffset vbn vbp vdd vdd sg13_lv_pmos w={ring_offset*1u} l=0.5u ng=1  $ adds a share of the ring diode's current
+.elseif (ring_offset < 0)
+Xoffset vbn vbn 0 0 sg13_lv_nmos w={-ring_offset*1u} l=0.5u ng=1  $ steals a share of it
+.endif
+
 * LOADS
 * Taps 1 to 15 go to the sequencer's flops, tap16 to the PFD and ring to the output
 * buffer. Kit inverters stand in for those inputs.
