@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from pescal import lockmeas  # noqa: E402
 from pescal.wave import MeasureError, column, crossings, read_wrdata  # noqa: E402
 
 LIMIT_NS = 1000.0
+RELEASE = 200e-9  # rst_n release in the lock testbench
 MARKER = "<!-- table written by offsets/table.py -->"
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
 
@@ -36,21 +38,42 @@ def figures_of(run):
     return values, errors
 
 
-def wave_figures(path):
-    """div_rst release after fast falls, restarts, and vtune at the end, from the run's lock.txt."""
-    waves = read_wrdata(path)
+def release_figures(waves):
+    """div_rst release after fast falls, restarts and vtune at the end."""
     time = column(waves, "time")
-    fast = column(waves, "fast")
-    div_rst = column(waves, "div_rst")
-    fast_falls = crossings(time, fast, np.max(fast) / 2, rising=False)
-    div_falls = crossings(time, div_rst, np.max(div_rst) / 2, rising=False)
-    if len(fast_falls) == 0 or len(div_falls) == 0:
-        raise MeasureError("fast or div_rst never falls")
+    fast_falls = lockmeas.falls_of(waves, "fast")
+    div_falls = lockmeas.falls_of(waves, "div_rst")
     return {
         "release_after_fast_ns": (div_falls[-1] - fast_falls[-1]) * 1e9,
         "restarts": len(fast_falls) - 1,
         "vtune_end_v": float(column(waves, "vtune")[-1]),
     }
+
+
+def first_lag(waves):
+    """The divider's first edge against the reference edge before it: the detector's first dn rise less its first up rise."""
+    time = column(waves, "time")
+    start = lockmeas.falls_of(waves, "fast")[-1]
+    firsts = []
+    for name in ("up", "dn"):
+        value = column(waves, name)
+        rises = crossings(time, value, np.max(value) / 2, rising=True)
+        rises = rises[rises > start]
+        if len(rises) == 0:
+            raise MeasureError(f"no {name} pulse after fast falls")
+        firsts.append(rises[0])
+    return {"first_lag_ns": (firsts[1] - firsts[0]) * 1e9}
+
+
+def stamp(waves):
+    """The lock bench's stamp straight from the waves, for runs whose window after lock runs past the end."""
+    time = column(waves, "time")
+    clock = column(waves, "clk_out")
+    edges = crossings(time, clock, np.max(clock) / 2, rising=True)
+    edges = edges[edges > RELEASE - 2 * lockmeas.REF_PERIOD]
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges")
+    return {"stamp_ns": lockmeas.lock_time(edges, RELEASE, min(time[-1], edges[-1])) * 1e9}
 
 
 def cpu_minutes(folder, name):
@@ -86,9 +109,15 @@ def read_run(folder, name, arguments):
     row["figures"] = figures
     row["problems"] += errors
     try:
-        figures.update(wave_figures(runs[0] / "lock.txt"))
+        waves = read_wrdata(runs[0] / "lock.txt")
     except MeasureError as error:
         row["problems"].append(str(error))
+        waves = None
+    for measure in (release_figures, first_lag, stamp) if waves else ():
+        try:
+            figures.update(measure(waves))
+        except MeasureError as error:
+            row["problems"].append(f"{measure.__name__}: {error}")
     row["cpu_min"] = cpu_minutes(folder, name)
     return row
 
@@ -106,9 +135,9 @@ def lock_cell(figures):
 
 def table(rows):
     lines = [
-        "| Corner | Case | Setting | div_rst after fast (ns) | First pump pulse (ns) | Ring at release (GHz) "
-        "| vtune at the end (V) | Restarts | t_lock (ns) | CPU (min) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Case | Setting | div_rst after fast (ns) | Divider's first edge after the reference (ns) "
+        "| Ring at release (GHz) | vtune at the end (V) | Restarts | t_lock (ns) | Stamp from lock.txt (ns) | CPU (min) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         figures = row["figures"]
@@ -118,11 +147,12 @@ def table(rows):
             row["name"].split(".", 1)[1],
             row["setting"],
             shown(figures.get("release_after_fast_ns"), 2),
-            shown(figures.get("first_pump_pulse_ns"), 2),
+            shown(figures.get("first_lag_ns"), 2),
             shown(figures.get("f_release_ghz"), 3),
             shown(figures.get("vtune_end_v"), 3),
             "-" if restarts is None else str(restarts),
             lock_cell(figures),
+            shown(figures.get("stamp_ns"), 0),
             shown(row.get("cpu_min"), 1),
         ]
         lines.append("| " + " | ".join(cells) + " |")

@@ -30,14 +30,17 @@ def test_printed_lock_time_and_cpu(runs):
     row = cells(rows["phase0"])
     assert row[0] == "tt" and row[2] == "div_phase=0"
     assert row[3] == "10.00"
+    assert row[4] == "0.90"
     assert row[8] == "730"
-    assert row[9] == "21.6"
+    assert row[10] == "21.6"
 
 
 def test_run_without_a_lock_time_is_no_lock(runs):
     _, rows, _, table = runs
-    assert cells(rows["phase2"])[8] == "no lock"
-    assert cells(rows["phase2"])[9] == "24.8"
+    row = cells(rows["phase2"])
+    assert row[4] == "6.00"
+    assert row[8] == "no lock"
+    assert row[10] == "24.8"
     assert "tt.phase2: no lock: the last window is at 1.61000 GHz" in table
 
 
@@ -46,6 +49,7 @@ def test_missing_run_is_no_lock_and_listed(runs):
     row = cells(rows["slower"])
     assert row[8] == "no lock"
     assert "0" not in row[3:]
+    assert row[9] == "-"
     assert "ss_hot.slower: not run" in table
 
 
