@@ -69,9 +69,9 @@ fix and the run that covers each case, with what that run shows now.
      - row 1
      - Row 1 is stamped at the end of the window. The divider has a reset, released on a
        reference edge.
-     - Lock measurement tests (stamp at the window's end, known answers). Lock testbench at
-       tt (schematic): 730 ns, stamped at the end of the first passing window. The four-phase
-       and +-8% lock runs at tt and ss_hot are not run yet.
+     - Lock measurement tests (stamp at the window's end, known answers). Lock testbench
+       (schematic, make offsets): from four divider phases 980, 1020, 1050 and 1080 ns at tt
+       and 570, 800, 910 and 690 ns at ss_hot; the later phases miss at tt (not met yet).
    * - DR-8
      - The sequencer sees no PLL signal, so locked stays high with the reference stopped.
      - product function
@@ -116,8 +116,9 @@ fix and the run that covers each case, with what that run shows now.
      - R1 12 kohm, C1 13 pF, C2 0.2 pF (the suggested C1 of 14 pF alone settles in 740 ns and
        drops the worst margin to 47 deg).
      - tools/pll_filter.py (model): worst settling 640 ns against 680 ns, over Kfine x0.7 to
-       x1.3 and each passive +-10%. The slow-corner lock run with the ring offset by 8% is not
-       run yet.
+       x1.3 and each passive +-10%. Lock testbench with the ring offset by +8% and -8%
+       (schematic, make offsets): 1000 and 910 ns at ss_hot, met; at tt -8% locks in 750 ns and
+       +8% locks only at 1560 ns (a 2.2 us run by hand), not met yet.
 
 Review of the first whole circuit
 ---------------------------------

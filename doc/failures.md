@@ -175,3 +175,9 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: with 20 Mohm on vbnc the PMOS bypass switches' drain junctions put a few mV on the filtered line at 105 C.
 - Cause: junction leakage of devices that are off at these low levels anyway.
 - Fix: NMOS-only bypass on the NMOS lines. Stage one's PMOS gate switches in the array still leak (pending).
+
+## Lock: later divider phases and a fast ring at tt
+
+- What failed: with the divider released one to three quarter periods late, the lock testbench at tt stamped 1020, 1050 and 1080 ns, and with the ring 8% fast it did not lock within the 1.4 us run (1560 ns in a longer run by hand). The same cases at ss_hot locked in 570 to 1000 ns.
+- Cause: the ring starts 8.9% fast at tt, and the divider gains up to 3.7 ns of phase before the loop pulls the frequency in. The loop then runs the ring about 1.5% slow for about 300 ns to give the phase back. A late divider start first raises vtune through a long up pulse, so the ring starts faster still and the divider gains more phase. The PLL also starts 411 ns after reset at tt, against 261 ns at ss_hot.
+- Fix: none yet. No cell was changed, and the cases stand in the pending list.
