@@ -29,7 +29,7 @@ ref_in ─inbuf─ref─┬────────────────► d
 
 ## Results
 
-Every figure below comes from the schematic or from the model, as marked; the array is drawn (layout/array.py, DRC clean and matching in LVS) but its extracted netlist misses its own ratio row, so the benches still simulate the schematic. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. "The last whole run" is one `.ci/run` in a fresh clone of an earlier tree (a60aa75, with the filtered fine lines, before the sequencer's current was drawn in the lock testbench). The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
+Every figure below comes from the schematic or from the model, as marked; the array is drawn (layout/array.py, DRC clean and matching in LVS) but its extracted netlist misses its own ratio row, so the benches still simulate the schematic. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. "The last whole run" is one `.ci/run` in a fresh clone of c3fcfcf (exit 0, SIGNOFF OPEN for both configurations, 68 min 22 s of wall time on 8 cores). The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
 
 | Row | Limit | Result now | Source, run |
 |---|---|---|---|

@@ -181,3 +181,9 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: a cell with the switches at the rails and the starving units between the switches and the output (so that the output ramps at the unit current, with no charge sharing), tried in a scratch copy of the cellmode deck at tt. With the present unit sizes (5 um and 2 um at L 0.5 um) a line cell needed about 12 uA a unit for a slope of only 0.09 V/ns, and with units of 2 um and 0.8 um at L 0.5 um a ring of five stages ran with a period of about 3 ns at 40 uA a unit.
 - Cause: the starving drains now load the output, about 90 to 140 fF a stage measured from the slopes, so a 62.5 ps stage needs several times the ring's current budget.
 - Fix: not found. A unit of that kind needs starving devices of a few hundred nm with a matching argument of their own, and a new bias (about ten times today's unit current). It was stopped there, since pretune and lock at ss and ff are already pending after three recorded attempts.
+
+## Lock: later divider phases and a fast ring at tt
+
+- What failed: with the divider released one to three quarter periods late, the lock testbench at tt stamped 1020, 1050 and 1080 ns, and with the ring 8% fast it did not lock within the 1.4 us run (1560 ns in a longer run by hand). The same cases at ss_hot locked in 570 to 1000 ns.
+- Cause: the ring starts 8.9% fast at tt, and the divider gains up to 3.7 ns of phase before the loop pulls the frequency in. The loop then runs the ring about 1.5% slow for about 300 ns to give the phase back. A late divider start first raises vtune through a long up pulse, so the ring starts faster still and the divider gains more phase. The PLL also starts 411 ns after reset at tt, against 261 ns at ss_hot.
+- Fix: none yet. No cell was changed, and the cases stand in the pending list.
