@@ -187,3 +187,9 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: with the divider released one to three quarter periods late, the lock testbench at tt stamped 1020, 1050 and 1080 ns, and with the ring 8% fast it did not lock within the 1.4 us run (1560 ns in a longer run by hand). The same cases at ss_hot locked in 570 to 1000 ns.
 - Cause: the ring starts 8.9% fast at tt, and the divider gains up to 3.7 ns of phase before the loop pulls the frequency in. The loop then runs the ring about 1.5% slow for about 300 ns to give the phase back. A late divider start first raises vtune through a long up pulse, so the ring starts faster still and the divider gains more phase. The PLL also starts 411 ns after reset at tt, against 261 ns at ss_hot.
 - Fix: none yet. No cell was changed, and the cases stand in the pending list.
+
+## Drawn array: extracted ratio 76% low
+
+- What failed: the ratio row on the extracted array gave -76.3% at tt against -0.79% on the schematic without wire loads.
+- Cause: three things. Magic could not size one terminal of each channel dummy, whose drain and source share np or nn, and gave it the node's whole Metal1 area as junction (about 25 fF a node). Adjacent ring tracks coupled stage inputs to outputs (up to 3.7 fF). The schematic's wire loads (1.5 fF on outputs, none on np and nn) were far below the drawn wiring (7 to 17 fF).
+- Fix, found but not on main yet: channel dummies with ten fingers and their inner diffusions on a net of their own, ring nodes on every other track with the stages in the folded order S1 S5 S2 S4 S3, wire loads in the schematic fitted to the extracted array (about 8 fF on ring nodes, 7 fF on line outputs, 12 to 13 fF on np and nn), and output-node dummies widened to 6.3 and 3.15 um. On that tree the extracted ratio at tt was -0.76% and the schematic with its wire loads -1.03%, but the line then locks at vctrl 0.09 V at tt, at the end of the V-to-I's range, so the whole-circuit benches need a smaller V-to-I resistor (25 kohm put the schematic's lock at 0.40 V in one run) and a new look at the DLL's gain before it can replace the schematic.
