@@ -1,15 +1,18 @@
-cellratio: line cell delay against ten ring stage delays at the locked bias
+cellratio: line cell delay against ten ring stages at the locked bias, on steady reference edges
 
 * SUPPLY AND STIMULUS
+* The reference is a 100 MHz square wave with the input buffer's duty cycle (52%),
+* through a kit buffer and the reference's estimated wire load.
 Vdd vdd 0 {vdd}
-Vsrc src 0 pulse(0 {vdd} 1n 50p 50p 20n 40n)
+Vsrc src 0 pulse(0 {vdd} 2n 70p 70p 5.13n 10n)
 Rsrc src refin 50
 Xrefbuf ref refin vdd 0 sg13g2_buf_2
+Cref ref 0 30f
 Vc vcset 0 0.6
 Rc vcset vctrl 10k
 Vtn vtset 0 {vdd/2}
 Rtn vtset vtune 10k
-Ven enset 0 0
+Ven enset 0 pulse(0 0 1n 50p 50p 1 2)
 Xenbuf en enset vdd 0 sg13g2_buf_1
 Vfast fastset 0 {vdd}
 Xfastbuf fast fastset vdd 0 sg13g2_buf_1
@@ -49,60 +52,105 @@ set num_threads=1
 save v(ref) v(tap16) v(ring) v(vdd)
 
 * LINE LOCK
-* The ring is held off while vctrl is bisected for a 10 ns line (ref to tap16), which
-* keeps the time step long. A line that does not reach tap16 in the window counts
-* as too slow.
+* vctrl is searched for a 10 ns line (ref to tap16) on the ninth reference edge, once the
+* line runs in the steady state that the DLL holds. Halving finds a bracket with a delay
+* on both sides, then false position (Illinois) closes it to 2 ps. The ring is held off
+* meanwhile. A line that has not passed its ninth edge in the window counts as too slow.
 let lo = 0
 let hi = 0
-let dlo = 0
-let dhi = 100e-9
+let flo = 0
+let fhi = 0
+let havelo = 0
+let havehi = 0
+let side = 0
 let count = 0
 let vx = 0
+let vprev = 0
+let dprev = 0
+let gain = 0
 let dl = 0
-let vtop = 0
+let tr = 0
+let t16 = 0
+let landed = 0
 op
 let half = v(vdd)/2
 set vh = "$&half"
 let hi = 2*half
-while count < 11
-  let vx = (lo + hi)/2
+set vtops = "$&hi"
+while count < 14
+  if havelo and havehi
+    let vx = lo - flo*(hi - lo)/(fhi - flo)
+  else
+    let vx = (lo + hi)/2
+  end
   alter vc dc = vx
-  tran 20p 34n
+  tran 20p 104n
+  let tr = 0
+  let t16 = 0
+  meas tran tr when v(ref)=$vh rise=9
+  meas tran t16 when v(tap16)=$vh rise=9
   let dl = 100e-9
-  meas tran vtop max v(tap16)
-  if vtop > $vh
-    meas tran dl trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
+  if t16 > tr
+    let dl = t16 - tr
+  end
+  destroy all
+  if count gt 0 and dl lt 50e-9 and dprev lt 50e-9
+    let gain = (dl - dprev)/(vx - vprev)*1e9
+  end
+  let vprev = vx
+  let dprev = dl
+  if abs(dl - 10e-9) lt 2e-12
+    let landed = 1
+    break
   end
   if dl > 10e-9
     let hi = vx
-    let dhi = dl
+    let fhi = dl - 10e-9
+    let havehi = dl lt 50e-9
+    if side > 0
+      let flo = flo/2
+    end
+    let side = 1
   else
     let lo = vx
-    let dlo = dl
+    let flo = dl - 10e-9
+    let havelo = 1
+    if side < 0
+      let fhi = fhi/2
+    end
+    let side = -1
   end
   let count = count + 1
 end
-let vlock = lo + (hi - lo)*(10e-9 - dlo)/(dhi - dlo)
-let gain = (dhi - dlo)/(hi - lo)*1e9
+if landed
+  let vlock = vx
+else
+  let vlock = lo - flo*(hi - lo)/(fhi - flo)
+  if havelo and havehi
+    let landed = abs(hi - lo) lt 5e-3
+  end
+end
+if landed eq 0
+  echo "line lock: no 10 ns point between vctrl = 0 and VDD (last step $&vx V, $&dl s)"
+end
 set vlocks = "$&vlock"
 set gains = "$&gain"
-
 alter vc dc = vlock
-tran 20p 34n
-meas tran dline trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
-set dlines = "$&dline"
 
 * RING AT THE SAME BIAS
-alter ven dc = {vdd}
-tran 2p 20n
-meas tran tring trig v(ring) val=$vh rise=4 targ v(ring) val=$vh rise=12
-let ratio = ($dlines/16)/(tring/8)
+* The window holds twelve periods down to 0.6 GHz.
+alter @ven[pulse] = [ 0 $vtops 1n 50p 50p 1 2 ]
+tran 5p 30n
+meas tran tring trig v(ring) val=$vh rise=4 targ v(ring) val=$vh rise=16
+let ratio = (10e-9/16)/(tring/12)
 let ratio_err_pct = (ratio - 1)*100
-let f_ghz = 8/tring/1e9
+let f_ghz = 12/tring/1e9
 echo "vctrl_lock = $vlocks"
 echo "line_gain_ns_per_v = $gains"
 echo "f_ring_ghz = $&f_ghz"
-echo "ratio = $&ratio"
-echo "ratio_err_pct = $&ratio_err_pct"
+if landed
+  echo "ratio = $&ratio"
+  echo "ratio_err_pct = $&ratio_err_pct"
+end
 .endc
 .end

@@ -2,14 +2,17 @@ pnoise: free-running VCO phase noise at 1 MHz, an estimate from .noise at DC poi
 
 * SUPPLY AND STIMULUS
 Vdd vdd 0 {vdd}
-Vsrc src 0 pulse(0 {vdd} 1n 50p 50p 20n 40n)
+* The reference is a 100 MHz square wave with the input buffer's duty cycle (52%),
+* through a kit buffer and the reference's estimated wire load.
+Vsrc src 0 pulse(0 {vdd} 2n 70p 70p 5.13n 10n)
 Rsrc src refin 50
 Xrefbuf ref refin vdd 0 sg13g2_buf_2
+Cref ref 0 30f
 Vc vcset 0 0.6
 Rc vcset vctrl 10k
 Vtn vtset 0 {vdd/2}
 Rtn vtset vtune 10k
-Ven enset 0 0
+Ven enset 0 pulse(0 0 1n 50p 50p 1 2)
 Xenbuf en enset vdd 0 sg13g2_buf_1
 Vfast fastset 0 0
 Xfastbuf fast fastset vdd 0 sg13g2_buf_1
@@ -97,12 +100,9 @@ let k = 0
 let tring = 0
 let lo = 0
 let hi = 0
-let dlo = 0
-let dhi = 100e-9
 let count = 0
 let vx = 0
 let dl = 0
-let vtop = 0
 let vlock = 0
 let f_ring_ghz = 0
 let gnc = 0
@@ -123,34 +123,96 @@ set vh = "$&half"
 let hi = supply
 
 * LINE LOCK
-* This bisection of vctrl for a 10 ns line (ref to tap16) stands in for the DLL's
-* steady state, as in the pretune testbench.
-while count < 11
-  let vx = (lo + hi)/2
+* vctrl is searched for a 10 ns line (ref to tap16) on the ninth reference edge, once the
+* line runs in the steady state that the DLL holds. Halving finds a bracket with a delay
+* on both sides, then false position (Illinois) closes it to 2 ps. The ring is held off
+* meanwhile. A line that has not passed its ninth edge in the window counts as too slow.
+let lo = 0
+let hi = 0
+let flo = 0
+let fhi = 0
+let havelo = 0
+let havehi = 0
+let side = 0
+let count = 0
+let vx = 0
+let vprev = 0
+let dprev = 0
+let gain = 0
+let dl = 0
+let tr = 0
+let t16 = 0
+let landed = 0
+op
+let half = v(vdd)/2
+set vh = "$&half"
+let hi = 2*half
+set vtops = "$&hi"
+while count < 14
+  if havelo and havehi
+    let vx = lo - flo*(hi - lo)/(fhi - flo)
+  else
+    let vx = (lo + hi)/2
+  end
   alter vc dc = vx
-  tran 20p 34n
+  tran 20p 104n
+  let tr = 0
+  let t16 = 0
+  meas tran tr when v(ref)=$vh rise=9
+  meas tran t16 when v(tap16)=$vh rise=9
   let dl = 100e-9
-  meas tran vtop max v(tap16)
-  if vtop > $vh
-    meas tran dl trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
+  if t16 > tr
+    let dl = t16 - tr
+  end
+  destroy all
+  if count gt 0 and dl lt 50e-9 and dprev lt 50e-9
+    let gain = (dl - dprev)/(vx - vprev)*1e9
+  end
+  let vprev = vx
+  let dprev = dl
+  if abs(dl - 10e-9) lt 2e-12
+    let landed = 1
+    break
   end
   if dl > 10e-9
     let hi = vx
-    let dhi = dl
+    let fhi = dl - 10e-9
+    let havehi = dl lt 50e-9
+    if side > 0
+      let flo = flo/2
+    end
+    let side = 1
   else
     let lo = vx
-    let dlo = dl
+    let flo = dl - 10e-9
+    let havelo = 1
+    if side < 0
+      let fhi = fhi/2
+    end
+    let side = -1
   end
-  destroy all
   let count = count + 1
 end
-let vlock = lo + (hi - lo)*(10e-9 - dlo)/(dhi - dlo)
+if landed
+  let vlock = vx
+else
+  let vlock = lo - flo*(hi - lo)/(fhi - flo)
+  if havelo and havehi
+    let landed = abs(hi - lo) lt 5e-3
+  end
+end
+if landed eq 0
+  echo "line lock: no 10 ns point between vctrl = 0 and VDD (last step $&vx V, $&dl s)"
+end
+set vlocks = "$&vlock"
+set gains = "$&gain"
 alter vc dc = vlock
 
 * FREQUENCY GAIN OF EACH LINE
 * Central differences of 3 mV on one line at a time, ring free-running. Sixteen
-* periods after the fourth fit in 26 ns down to 0.85 GHz.
-alter ven dc = supply
+* periods after the fourth fit in 26 ns down to 0.85 GHz. The ring is enabled 1 ns into each
+* run, so it starts from its stopped state.
+alter @ven[pulse] = [ 0 $vtops 1n 50p 50p 1 2 ]
 while k < 9
   alter vpnc dc = 0
   alter vppc dc = 0
@@ -196,13 +258,14 @@ let gpc = (fr[3] - fr[4])/(2*dstep)
 let gnf = (fr[5] - fr[6])/(2*dstep)
 let gpf = (fr[7] - fr[8])/(2*dstep)
 let f_ring_ghz = fr[0]
-print vlock dlo dhi f_ring_ghz gnc gpc gnf gpf > pnoise_gains.txt
+print vlock landed f_ring_ghz gnc gpc gnf gpf > pnoise_gains.txt
 
 * NOISE OF EACH STAGE
 * A stage's own devices are read from its sensed current, with vpnc (NMOS path) or
 * vppc (PMOS path) as input, which also gives that path's current gain. Stage one's
 * input is node five. With every input at mid-supply instead, the switches set the
 * current at ss_hot and the starving devices sit in triode.
+alter @ven[pulse] = [ $vtops $vtops 1n 50p 50p 1 2 ]
 alter rh1 = 1
 alter rh2 = 1
 alter rh3 = 1

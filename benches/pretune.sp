@@ -2,14 +2,17 @@ pretune: ring frequency with DLL pre-tune alone, and the fine-tune range
 
 * SUPPLY AND STIMULUS
 Vdd vdd 0 {vdd}
-Vsrc src 0 pulse(0 {vdd} 1n 50p 50p 20n 40n)
+* The reference is a 100 MHz square wave with the input buffer's duty cycle (52%),
+* through a kit buffer and the reference's estimated wire load.
+Vsrc src 0 pulse(0 {vdd} 2n 70p 70p 5.13n 10n)
 Rsrc src refin 50
 Xrefbuf ref refin vdd 0 sg13g2_buf_2
+Cref ref 0 30f
 Vc vcset 0 0.6
 Rc vcset vctrl 10k
 Vtn vtset 0 {vdd/2}
 Rtn vtset vtune 10k
-Ven enset 0 0
+Ven enset 0 pulse(0 0 1n 50p 50p 1 2)
 Xenbuf en enset vdd 0 sg13g2_buf_1
 * fast low, as after release. While fast is high vmid is tied to vtune and there is no fine range.
 Vfast fastset 0 0
@@ -65,11 +68,10 @@ let k = 0
 let vtk = 0
 
 * LINE LOCK
-* vctrl is searched for a 10 ns line (ref to tap16), which stands in for the DLL's
-* steady state. The DLL loop itself runs with the array in the dll and lock
-* testbenches. The ring is held off meanwhile, which keeps the time step long.
-* Halving finds a bracket with a delay on both sides, then false position (Illinois)
-* closes it to 1 ps. A line that does not reach tap16 in the window counts as too slow.
+* vctrl is searched for a 10 ns line (ref to tap16) on the ninth reference edge, once the
+* line runs in the steady state that the DLL holds. Halving finds a bracket with a delay
+* on both sides, then false position (Illinois) closes it to 2 ps. The ring is held off
+* meanwhile. A line that has not passed its ninth edge in the window counts as too slow.
 let lo = 0
 let hi = 0
 let flo = 0
@@ -83,12 +85,14 @@ let vprev = 0
 let dprev = 0
 let gain = 0
 let dl = 0
-let vtop = 0
-let done = 0
+let tr = 0
+let t16 = 0
+let landed = 0
 op
 let half = v(vdd)/2
 set vh = "$&half"
 let hi = 2*half
+set vtops = "$&hi"
 while count < 14
   if havelo and havehi
     let vx = lo - flo*(hi - lo)/(fhi - flo)
@@ -96,19 +100,23 @@ while count < 14
     let vx = (lo + hi)/2
   end
   alter vc dc = vx
-  tran 20p 34n
+  tran 20p 104n
+  let tr = 0
+  let t16 = 0
+  meas tran tr when v(ref)=$vh rise=9
+  meas tran t16 when v(tap16)=$vh rise=9
   let dl = 100e-9
-  meas tran vtop max v(tap16)
-  if vtop > $vh
-    meas tran dl trig v(ref) val=$vh rise=1 targ v(tap16) val=$vh rise=1
+  if t16 > tr
+    let dl = t16 - tr
   end
+  destroy all
   if count gt 0 and dl lt 50e-9 and dprev lt 50e-9
     let gain = (dl - dprev)/(vx - vprev)*1e9
   end
   let vprev = vx
   let dprev = dl
-  if abs(dl - 10e-9) lt 1e-12
-    let done = 1
+  if abs(dl - 10e-9) lt 2e-12
+    let landed = 1
     break
   end
   if dl > 10e-9
@@ -130,28 +138,43 @@ while count < 14
   end
   let count = count + 1
 end
-if done
+if landed
   let vlock = vx
 else
   let vlock = lo - flo*(hi - lo)/(fhi - flo)
+  if havelo and havehi
+    let landed = abs(hi - lo) lt 5e-3
+  end
+end
+if landed eq 0
+  echo "line lock: no 10 ns point between vctrl = 0 and VDD (last step $&vx V, $&dl s)"
 end
 set vlocks = "$&vlock"
 set gains = "$&gain"
 alter vc dc = vlock
 
 * RING AT MID-SUPPLY, THE RANGE ENDS AND AROUND MID-SUPPLY
-alter ven dc = {vdd}
+* Each window holds eleven periods down to 0.5 GHz.
+alter @ven[pulse] = [ 0 $vtops 1n 50p 50p 1 2 ]
 let vt[0] = $vh
 let vt[1] = 2*$vh - 0.25
 let vt[2] = 0.25
 let vt[3] = $vh + 0.05
 let vt[4] = $vh - 0.05
+let rings = 0
 while k < 5
   let vtk = vt[k]
   alter vtn dc = vtk
-  tran 5p 20n
-  meas tran tring trig v(ring) val=$vh rise=4 targ v(ring) val=$vh rise=12
-  let fr[k] = 8/tring/1e9
+  tran 5p 26n
+  let tring = 0
+  meas tran tring trig v(ring) val=$vh rise=3 targ v(ring) val=$vh rise=11
+  if tring > 0
+    let fr[k] = 8/tring/1e9
+    let rings = rings + 1
+  else
+    echo "pretune: the ring made fewer than eleven periods at vtune = $&vtk V"
+  end
+  destroy all
   let k = k + 1
 end
 
@@ -162,10 +185,12 @@ let fine_down_pct = (1 - fr[2]/fr[0])*100
 let kfine_ghz_per_v = (fr[3] - fr[4])/0.1
 echo "vctrl_lock = $vlocks"
 echo "line_gain_ns_per_v = $gains"
-echo "f_mid_ghz = $&f_mid_ghz"
-echo "err_pct = $&err_pct"
-echo "fine_up_pct = $&fine_up_pct"
-echo "fine_down_pct = $&fine_down_pct"
-echo "kfine_ghz_per_v = $&kfine_ghz_per_v"
+if landed and rings eq 5
+  echo "f_mid_ghz = $&f_mid_ghz"
+  echo "err_pct = $&err_pct"
+  echo "fine_up_pct = $&fine_up_pct"
+  echo "fine_down_pct = $&fine_down_pct"
+  echo "kfine_ghz_per_v = $&kfine_ghz_per_v"
+end
 .endc
 .end

@@ -1,44 +1,52 @@
 * LINE CELL
-* One unit, with dummies that stand in for the other nine units of a ring stage on
-* every node, so the cell carries a tenth of the current on the same charge. The
-* cellratio testbench measures how well it matches ten ring stages.
+* One unit, with dummies for eleven more units on every node. A ring stage is ten units,
+* so every node of a line cell carries 1.2 times a ring stage's charge at a tenth of its
+* current. On steady reference edges a line cell with dummies for nine units delayed only
+* 0.82 to 0.83 times ten ring stages at every corner (its nodes finish their swing between
+* edges, a ring's never do), and the extra charge puts that constant ratio near 1.
 .subckt pescal_array_cell in out tap vbp vbn vbpc vbnc vdd vss
 XMPS np vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1         $ L 0.5u for matching, flicker and rout
-XMPW out in np vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       $ short switch
-XMNW out in nn vss sg13_lv_nmos w=0.15u l=0.13u ng=1      $ short switch, minimum width
+XMPW out in np vdd sg13_lv_pmos w=0.68u l=0.13u ng=1      $ short switch, 2.25 times minimum
+XMNW out in nn vss sg13_lv_nmos w=0.34u l=0.13u ng=1      $ short switch, P/N 2
 XMNS nn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1         $ L 0.5u for matching, flicker and rout
 XMTN tap out vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    $ 1x tap inverter, minimum size
 XMTP tap out vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1    $ minimum size
 
 * internal nodes
-XDPJ np vdd vdd vdd sg13_lv_pmos w=22.5u l=0.5u ng=9      $ half of nine starving drains, gate off
-XDPC np vbp np vdd sg13_lv_pmos w=11.25u l=0.5u ng=9     $ channel charge of nine starving units
-XDPS np vdd vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=9      $ nine switch sources, gate off
-XDNJ nn vss vss vss sg13_lv_nmos w=9u l=0.5u ng=9        $ as on np
-XDNC nn vbn nn vss sg13_lv_nmos w=4.5u l=0.5u ng=9      $ quarter width matched the triode charge
-XDNS nn vss vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9     $ nine switch sources, gate off
+XDPJ np vdd vdd vdd sg13_lv_pmos w=27.5u l=0.5u ng=11     $ half of eleven starving drains, gate off
+XDPC np vbp np vdd sg13_lv_pmos w=13.75u l=0.5u ng=11     $ channel charge of eleven starving units
+XDPS np vdd vdd vdd sg13_lv_pmos w=7.48u l=0.13u ng=11    $ eleven switch sources, gate off
+XDNJ nn vss vss vss sg13_lv_nmos w=11u l=0.5u ng=11       $ as on np
+XDNC nn vbn nn vss sg13_lv_nmos w=5.5u l=0.5u ng=11       $ quarter width matched the triode charge
+XDNS nn vss vss vss sg13_lv_nmos w=3.74u l=0.13u ng=11    $ eleven switch sources, gate off
+Cwp np vss 4.8f                                           $ estimated wire load, 1.2 times a stage's
+Cwn nn vss 4.8f
 
 * output node
-XDPO out vdd vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=9     $ nine switch drains, gate off
-XDNO out vss vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9    $ nine switch drains, gate off
-XDPG vdd out vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=9     $ gates of nine next switches
-XDNG vss out vss vss sg13_lv_nmos w=1.35u l=0.13u ng=9    $ gates of nine next switches
-Cw out vss 1.5f                                           $ estimated wire load
+XDPO out vdd vdd vdd sg13_lv_pmos w=7.48u l=0.13u ng=11   $ eleven switch drains, gate off
+XDNO out vss vss vss sg13_lv_nmos w=3.74u l=0.13u ng=11   $ eleven switch drains, gate off
+XDPG vdd out vdd vdd sg13_lv_pmos w=7.48u l=0.13u ng=11   $ gates of eleven next switches
+XDNG vss out vss vss sg13_lv_nmos w=3.74u l=0.13u ng=11   $ gates of eleven next switches
+Cw out vss 3.6f                                           $ estimated wire load, 1.2 times a stage's
 .ends pescal_array_cell
 
 * RING STAGE
 * Ten units in parallel. Five starving units a side sit on the coarse lines, five
 * on the fine lines. The NMOS gates come in as ports so that stage one can be gated.
+* The wire loads are the layout's budget: 8 fF on every output, as in a long band,
+* held the ring to 1.66 GHz at ss_cold with every starving unit fully on.
 .subckt pescal_array_stage in out tap vbpc vbpf gnc gnf vdd vss
 XMPC np vbpc vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5       $ five units, 5u each for speed at ss
 XMPF np vbpf vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5       $ five fine units
-XMPW out in np vdd sg13_lv_pmos w=3u l=0.13u ng=10        $ ten 0.3u switches, small load on the previous node
-XMNW out in nn vss sg13_lv_nmos w=1.5u l=0.13u ng=10      $ ten minimum switches
+XMPW out in np vdd sg13_lv_pmos w=6.8u l=0.13u ng=10      $ ten 0.68u switches
+XMNW out in nn vss sg13_lv_nmos w=3.4u l=0.13u ng=10      $ ten 0.34u switches
 XMNC nn gnc vss vss sg13_lv_nmos w=10u l=0.5u ng=5        $ five units, 2u each for speed at ss
 XMNF nn gnf vss vss sg13_lv_nmos w=10u l=0.5u ng=5        $ five fine units
 XMTN tap out vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    $ same tap inverter as a line cell
 XMTP tap out vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1    $ minimum size
-Cw out vss 1.5f                                           $ estimated wire load
+Cwp np vss 4f                                             $ estimated wire load
+Cwn nn vss 4f
+Cw out vss 3f                                             $ estimated wire load
 .ends pescal_array_stage
 
 * ARRAY
@@ -47,21 +55,30 @@ Cw out vss 1.5f                                           $ estimated wire load
 
 * REPLICA BIAS
 * Line V-to-I, its bleeder and the line diodes. The V-to-I PMOS sits in its own well
-* tied to its source to avoid body effect.
-XRL vdd sl vss rppd w=0.5u l=96u                          $ 50k, puts vctrl at lock near mid-supply at tt
-XMVL lvbn vctrl sl sl sg13_lv_pmos w=8u l=1u ng=4         $ wide, so the resistor sets the gain
+* tied to its source to avoid body effect. Every diode and mirror of the bias is four
+* units, two in series by two in parallel, for half a unit's threshold mismatch at a
+* unit's current. A unit on such a diode carries 1.23 to 1.38 times the diode's current
+* over the corners, by the same factor in the line and in the ring.
+XRL vdd sl vss rppd w=2u l=12.2u                          $ 1.6k, the line locks at vctrl 0.38 V at ss_cold, 0.9 V at ff_cold
+XMVL lvbn vctrl sl sl sg13_lv_pmos w=32u l=1u ng=16       $ wide, low Vsg for the 50 uA a unit needs at ss
 XMBL lvbn vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1     $ bleeder keeps the line alive at vctrl = VDD
-XMDNL lvbn lvbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1     $ a copy of the NMOS unit, so it tracks over corners
-XMMNL lvbp lvbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1     $ 1:1 into the PMOS diode
-XMDPL lvbp lvbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1     $ a copy of the PMOS unit
+XMDNL lvbn lvbn dnl vss sg13_lv_nmos w=4u l=0.5u ng=2     $ four NMOS units
+XMDNL2 dnl lvbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMMNL lvbp lvbn mnl vss sg13_lv_nmos w=4u l=0.5u ng=2     $ 1:1 into the PMOS diode
+XMMNL2 mnl lvbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMDPL lvbp lvbp dpl vdd sg13_lv_pmos w=10u l=0.5u ng=2    $ four PMOS units
+XMDPL2 dpl lvbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 
 * copy of the V-to-I into the ring diodes, so the filters stay out of the DLL loop
-XRR vdd sr vss rppd w=0.5u l=96u                          $ copies of the line devices
-XMVR vbn vctrl sr sr sg13_lv_pmos w=8u l=1u ng=4
+XRR vdd sr vss rppd w=2u l=12.2u                          $ copies of the line devices
+XMVR vbn vctrl sr sr sg13_lv_pmos w=32u l=1u ng=16
 XMBR vbn vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
-XMDNR vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMMNR vbp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMDPR vbp vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+XMDNR vbn vbn dnr vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMDNR2 dnr vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMMNR vbp vbn mnr vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMMNR2 mnr vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMDPR vbp vbp dpr vdd sg13_lv_pmos w=10u l=0.5u ng=2
+XMDPR2 dpr vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 
 * LINE
 XC1 ref n1 tap1 lvbp lvbn vbpc vbnc vdd vss pescal_array_cell
@@ -82,8 +99,8 @@ XC15 n14 n15 tap15 lvbp lvbn vbpc vbnc vdd vss pescal_array_cell
 XC16 n15 n16 t16 lvbp lvbn vbpc vbnc vdd vss pescal_array_cell
 
 * end load: the switch gates a seventeenth cell would add
-XMEP vdd n16 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMEN vss n16 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMEP vdd n16 vdd vdd sg13_lv_pmos w=0.68u l=0.13u ng=1
+XMEN vss n16 vss vss sg13_lv_nmos w=0.34u l=0.13u ng=1
 
 * TAPS
 * Cell outputs alternate in polarity. Odd taps are the tap inverter outputs, even

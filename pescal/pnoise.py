@@ -6,7 +6,6 @@ from pathlib import Path
 from pescal.wave import MeasureError, main_guard, report, run_dir
 
 OFFSET = 1e6
-LINE_DELAY = 10e-9
 RAILS = {"0", "vdd"}
 HOLD_NET = re.compile(r"hs(\d+)")
 DUT_PREFIXES = ("xarray.", "xbias.")
@@ -310,9 +309,9 @@ def resistor_check(devices, groups, bias, ratios):
 
 def measure(folder):
     folder = Path(folder)
-    gains_raw = scalars(folder / "pnoise_gains.txt", ["vlock", "dlo", "dhi", "f_ring_ghz", "gnc", "gpc", "gnf", "gpf"])
-    if not 0 < gains_raw["dlo"] <= LINE_DELAY < gains_raw["dhi"] < 100e-9:
-        raise MeasureError("the line did not lock: no two vctrl values bracket the 10 ns delay")
+    gains_raw = scalars(folder / "pnoise_gains.txt", ["vlock", "landed", "f_ring_ghz", "gnc", "gpc", "gnf", "gpf"])
+    if gains_raw["landed"] != 1:
+        raise MeasureError("the line did not lock: no vctrl between 0 and VDD gives a 10 ns line")
     if gains_raw["f_ring_ghz"] <= 0:
         raise MeasureError("the ring did not run")
     gains = {line: gains_raw["g" + line] for line in ("nc", "pc", "nf", "pf")}

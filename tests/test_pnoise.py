@@ -30,7 +30,7 @@ for k in range(1, 6):
         f"n.xarray.xs{k}.xmp.nsg13_lv_pmos xarray.r{k} apc vdd vdd " + PMOS,
     ]
 
-GAINS = {"vlock": 0.8, "dlo": 9.8e-9, "dhi": 10.3e-9, "f_ring_ghz": 1.6, "gnc": 2.0, "gpc": -3.0, "gnf": 1.0, "gpf": -1.0}
+GAINS = {"vlock": 0.8, "landed": 1.0, "f_ring_ghz": 1.6, "gnc": 2.0, "gpc": -3.0, "gnf": 1.0, "gpf": -1.0}
 HN = 2e-5  # A/V of one stage's NMOS path, 0.1 mA/V over five
 HP = 4e-5
 
@@ -151,7 +151,7 @@ def test_pmos_gain_of_either_sign_converts_alike(tmp_path):
 
 
 def test_unlocked_line_fails(tmp_path):
-    write_run(tmp_path, gains={**GAINS, "dlo": 0.0})
+    write_run(tmp_path, gains={**GAINS, "landed": 0.0})
     with pytest.raises(MeasureError, match="did not lock"):
         pnoise.measure(tmp_path)
 
