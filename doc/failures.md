@@ -192,4 +192,40 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 
 - What failed: the ratio row on the extracted array gave -76.3% at tt against -0.79% on the schematic without wire loads.
 - Cause: three things. Magic could not size one terminal of each channel dummy, whose drain and source share np or nn, and gave it the node's whole Metal1 area as junction (about 25 fF a node). Adjacent ring tracks coupled stage inputs to outputs (up to 3.7 fF). The schematic's wire loads (1.5 fF on outputs, none on np and nn) were far below the drawn wiring (7 to 17 fF).
-- Fix, found but not on main yet: channel dummies with ten fingers and their inner diffusions on a net of their own, ring nodes on every other track with the stages in the folded order S1 S5 S2 S4 S3, wire loads in the schematic fitted to the extracted array (about 8 fF on ring nodes, 7 fF on line outputs, 12 to 13 fF on np and nn), and output-node dummies widened to 6.3 and 3.15 um. On that tree the extracted ratio at tt was -0.76% and the schematic with its wire loads -1.03%, but the line then locks at vctrl 0.09 V at tt, at the end of the V-to-I's range, so the whole-circuit benches need a smaller V-to-I resistor (25 kohm put the schematic's lock at 0.40 V in one run) and a new look at the DLL's gain before it can replace the schematic.
+- Fix, found on a side branch that was never merged, and to be redone on the re-sized unit when the array is drawn again: channel dummies with ten fingers and their inner diffusions on a net of their own, ring nodes on every other track with the stages in the folded order S1 S5 S2 S4 S3, wire loads in the schematic fitted to the extracted array (about 8 fF on ring nodes, 7 fF on line outputs, 12 to 13 fF on np and nn), and output-node dummies widened to 6.3 and 3.15 um. On that tree the extracted ratio at tt was -0.76% and the schematic with its wire loads -1.03%, but the line then locks at vctrl 0.09 V at tt, at the end of the V-to-I's range, so the whole-circuit benches need a smaller V-to-I resistor (25 kohm put the schematic's lock at 0.40 V in one run) and a new look at the DLL's gain before it can replace the schematic.
+
+## Line-lock testbenches timed the first reference edge
+
+- What failed: the cellratio, pretune, pnoise, ringbias and array_ratio testbenches timed the line on the first edge of a 25 MHz pulse after an operating point, a state the running DLL never sees.
+- Cause: the line's nodes carry the last edge's charge into the next one. At the same vctrl the eighth edge of a 100 MHz reference came 6.7% later than the first at tt, 2.9% at ss_hot and 14.6% at ff_cold.
+- Fix: every line-lock testbench drives a 100 MHz reference with the input buffer's duty cycle (52%) and times the ninth edge. With the re-sized unit the fifth edge already lies within 0.05% of the ninth at tt.
+
+## Replica: the line cell on steady edges
+
+- What failed: on steady 100 MHz edges a line cell with dummies for nine units delayed only 0.82 to 0.83 times ten ring stages, at every corner once the switches were 2.25 times minimum (with the ring's fine and coarse lines tied to its diodes, wire loads of 7 and 8 fF on the outputs and 12 fF on np and nn).
+- Cause: a ring stage rests for five stage delays and never finishes its swing, while a line cell rests for eight cell delays between reference edges and does. The switches set how the ratio moves over the corners: 2.0 times minimum gave 0.821 (tt), 0.831 (ss_hot), 0.828 (ss_cold) and 0.858 (ff_cold), 2.25 times gave 0.821, 0.829, 0.827 and 0.820, 2.5 times 0.820, 0.828, 0.825 and 0.799. Only ff_cold moves, and 2.25 is its balance point.
+- Fix: switches of 2.25 times minimum, and dummies for eleven units on every node of the line cell (1.2 times a stage's charge at a tenth of its current). With the wire loads of the drawing's budget, the ratio became 0.994 (tt), 0.991 (ss_hot), 0.984 (ss_cold) and 0.986 (ff_cold).
+
+## Replica: re-centring by the ring copy's current
+
+- What failed: a ring copy of 1.55 times the line's current (V-to-I copy widened) brought the ratio to 0.993 at tt but only to 0.884 and 0.889 at ss_hot and ss_cold.
+- Cause: at ss the ring stage runs close to its top speed. Two runs at 1 and 1.55 times the current fit a stage delay of 61 ps plus a current-dependent 15 ps at ss_hot, against 39 ps plus 37 ps at tt, so more current barely speeds the ring there.
+- Fix: the ratio is re-centred with charge (the line's dummies), which slows the line cell by the same factor whatever limits its speed.
+
+## Ring: wire load on the outputs
+
+- What failed: with 8 fF of wire on every ring output, as the long band of the first drawing had, five stages with every starving unit fully on ran at only 1.66 GHz at ss_cold.
+- Cause: the wire is a large share of a stage's output node next to ten switch drains and ten switch gates. Wider switches load the previous stage as much as they help (1.66 to 1.68 GHz from 2.25 to 3 times minimum), and starving units twice as wide gave 1.87 GHz.
+- Fix: the schematic carries the drawing's budget, 3 fF on a ring output and 4 fF on np and nn, with 1.2 times that on the line cell. Full drive then reaches 1.98 GHz at ss_cold (3.13 GHz at tt).
+
+## Replica: long bias devices
+
+- What failed: diodes and mirrors drawn as one device of four times the unit's W and L made the units carry only 0.61 (tt), 0.63 (ss_hot), 0.44 (ss_cold) and 0.64 (ff_cold) of the diode's current, so every bias branch drew 1.6 to 2.3 times the unit current, and the fine V-to-I's current at ss_cold reached 286 uA.
+- Cause: the threshold of a 2 um device is well above that of a 0.5 um unit, most of all at ss_cold.
+- Fix: each bias device is four units, two in series by two in parallel. A unit on such a diode carries 1.31 (tt), 1.23 (ss_hot), 1.27 (ss_cold) and 1.38 (ff_cold) times its current, the same factor in the line and in the ring, with half a unit's threshold mismatch.
+
+## Testbenches: the ring did not start after a search
+
+- What failed: the first cellratio runs on steady edges printed no ring frequency.
+- Cause: the search destroys each transient's plot, and with it the operating point's supply vector, so `alter ven dc = {vdd}` failed in the control block and the ring stayed off.
+- Fix: the supply is read once after the first operating point, and the enable rises 1 ns into the ring's run from a pulse source, so the ring also starts from its stopped state.
