@@ -7,14 +7,17 @@ kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 mkdir -p "$out"
 
 # SYNTHESIS
+# The kit's cells are read first for the clock gate, which the RTL instantiates under SYNTHESIS.
 # Cells are renamed so that the gate-level testbench can name every flop.
 cat > "$out/synth.ys" <<EOF
-read_slang $root/rtl/pescal_seq.sv --top pescal_seq
+read_liberty -lib $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_slang $root/rtl/pescal_seq.sv --top pescal_seq -D SYNTHESIS
 synth -top pescal_seq -flatten
 dfflibmap -liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 abc -liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 opt_clean -purge
 hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+rename -hide t:*
 rename -enumerate -pattern cell% t:*
 stat
 write_json $out/pescal_seq.json

@@ -34,6 +34,8 @@ module pescal_seq #(
   logic       div_held;
   logic [5:0] acquire_count;
   logic       locked_q;
+  logic       sequencing;     // low while LOCKED holds, which stops sequence_clk
+  logic       sequence_clk;
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
@@ -55,16 +57,20 @@ module pescal_seq #(
 
   // TAP PATTERN
   // Taps move through the sampling edge while the line acquires, so they pass two flops first.
+  // They are masked while sequence_clk is stopped, because a stopped kit flop keeps its master
+  // latch open and would toggle with them every cycle.
   logic [15:1] taps_meta, taps_sampled;
   logic        pattern_ok, pattern_bad_last;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  always_ff @(posedge sequence_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      taps_meta    <= '0;
-      taps_sampled <= '0;
+      taps_meta        <= '0;
+      taps_sampled     <= '0;
+      pattern_bad_last <= 1'b0;
     end else begin
-      taps_meta    <= taps;
-      taps_sampled <= taps_meta;
+      taps_meta        <= taps & {15{sequencing}};
+      taps_sampled     <= taps_meta;
+      pattern_bad_last <= ~pattern_ok;
     end
 
   assign pattern_ok = (taps_sampled[6:1] == 6'b000000) && (taps_sampled[15:10] == 6'b111111);
@@ -111,23 +117,34 @@ module pescal_seq #(
     if (!ref_rst_n) lost_sync <= '0;
     else            lost_sync <= {lost_sync[0], ref_lost};
 
+  // SEQUENCE CLOCK
+  // While LOCKED holds, the taps, the timeout, the state machine and the outputs keep their
+  // values, so their clock is stopped. A lost phase or a lost reference opens the gate for the
+  // edge at which the state machine acts on it, so every transition keeps its cycle.
+  assign sequencing = !(state == LOCKED && phase_ok && !lost_sync[1]);
+
+  pescal_clock_gate sequence_gate (
+    .clk       (ref_clk),
+    .enable    (sequencing),
+    .gated_clk (sequence_clk)
+  );
+
   // ACQUISITION TIMEOUT
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  always_ff @(posedge sequence_clk or negedge ref_rst_n)
     if (!ref_rst_n)             acquire_count <= '0;
     else if (state != ACQUIRE)  acquire_count <= '0;
     else                        acquire_count <= acquire_count + 6'd1;
 
   // STATE MACHINE
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  // count has no use in LOCKED and stops there with the clock.
+  always_ff @(posedge sequence_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      state            <= RESET;
-      count            <= '0;
-      div_held         <= 1'b1;
-      locked_q         <= 1'b0;
-      pattern_bad_last <= 1'b0;
+      state    <= RESET;
+      count    <= '0;
+      div_held <= 1'b1;
+      locked_q <= 1'b0;
     end else begin
-      pattern_bad_last <= ~pattern_ok;
-      count            <= count + 8'd1;
+      count <= count + 8'd1;
 
       case (state)
         RESET: begin
@@ -179,9 +196,10 @@ module pescal_seq #(
         count <= '0;
       end
 
-      // Restart on a lost line or a lost reference
-      if ((state == SETTLE || state == RELEASE || state == LOCKED) &&
-          ((~pattern_ok && pattern_bad_last) || lost_sync[1])) begin
+      // Restart on a lost line or a lost reference. The taps are not sampled in LOCKED, so a
+      // line lost there drops locked once the phase is lost, and the watch resumes in RELEASE.
+      if (((state == SETTLE || state == RELEASE) && ~pattern_ok && pattern_bad_last) ||
+          ((state == SETTLE || state == RELEASE || state == LOCKED) && lost_sync[1])) begin
         state    <= RESET;
         count    <= '0;
         div_held <= 1'b1;
@@ -190,8 +208,9 @@ module pescal_seq #(
     end
 
   // OUTPUTS
-  // Registered, so the bridges and analog blocks never see a decode glitch.
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  // Registered, so the bridges and analog blocks never see a decode glitch. Their values in
+  // LOCKED are those of RELEASE, since the clock stops as soon as LOCKED is entered.
+  always_ff @(posedge sequence_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       dll_rst <= 1'b1;
       pll_rst <= 1'b1;
@@ -207,5 +226,26 @@ module pescal_seq #(
     end
 
   assign locked = locked_q & ~ref_lost;
+
+endmodule
+
+// Latch-based clock gate, the kit's integrated cell in synthesis.
+module pescal_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 kit_gate (.CLK (clk), .GATE (enable), .GCLK (gated_clk));
+`else
+  // Model of the kit cell: the latch is open while the clock is low
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched <= enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sequencer bench in Icarus. Prints failures and unknown_outputs; any other outcome fails.
+# Sequencer bench in Icarus. Prints failures, unknown_outputs and misses; any other outcome fails.
 set -euo pipefail
 root=$(pwd)
 out=${SIGNOFF_DIR:-build/seqbench}
@@ -10,3 +10,4 @@ vvp -n "$out/seq_tb.vvp" | tee "$out/seq_tb.log"
 
 grep -q '^failures = [0-9]' "$out/seq_tb.log" || { echo "seqbench: no failure count" >&2; exit 1; }
 grep -q '^unknown_outputs = [0-9]' "$out/seq_tb.log" || { echo "seqbench: no unknown count" >&2; exit 1; }
+grep -q '^misses = [0-9]' "$out/seq_tb.log" || { echo "seqbench: no count of listed misses" >&2; exit 1; }

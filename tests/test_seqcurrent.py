@@ -19,6 +19,25 @@ def tiny():
     return module, kit
 
 
+# Stand-in clock gate with the kit's pin order and latch nodes
+GATE_CELL = """.subckt sg13g2_lgcp_1 GCLK CLK GATE VDD VSS
+XN4 int_GATE net1 VSS VSS sg13_lv_nmos w=740n l=130n ng=1
+XN2 net1 CLKB net2 VSS sg13_lv_nmos w=640n l=130n ng=1
+.ends
+"""
+
+
+def gated(tmp_path, gate_cell=GATE_CELL):
+    """The tiny module with its flop behind a clock gate enabled by d."""
+    module, _ = tiny()
+    module["cells"]["cell2"] = {"type": "sg13g2_lgcp_1",
+                                "connections": {"CLK": [2], "GATE": [4], "GCLK": [7]}}
+    module["cells"]["cell0"]["connections"]["CLK"] = [7]
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "seqcurrent_cells.spice").read_text() + gate_cell)
+    return module, seqcurrent.kit_cells(cells)
+
+
 def test_committed_include_is_what_the_generator_writes():
     path = ROOT / "benches" / "seqcurrent.inc"
     current = seqcurrent.include_current(path)
@@ -64,6 +83,38 @@ def test_initial_conditions_follow_the_gate_level_state():
     lines = seqcurrent.initial_conditions("locked 1\nflop cell0 1\n", states).splitlines()
     assert lines == [".ic v(xseq.xcell0.net4)={vdd}", ".ic v(xseq.xcell0.net5)={vdd}",
                      ".ic v(xseq.xcell0.net6)=0", ".ic v(xseq.xcell0.net2)=0"]
+
+
+def test_clock_gate_gets_a_tree_and_its_enable_a_buffer(tmp_path):
+    module, kit = gated(tmp_path)
+    pins = {name: entry[0] for name, entry in kit.items()}
+    lines = seqcurrent.spice_netlist(module, pins, "tiny_gates").splitlines()
+    assert "xcell2 n7 clk_leaf0 d_in vdd vss sg13g2_lgcp_1" in lines
+    assert "xclkroot_n7 n7_root n7 vdd vss sg13g2_buf_4" in lines
+    assert "xclkleaf_n7_0 n7_leaf0 n7_root vdd vss sg13g2_buf_4" in lines
+    assert "xcell0 q_out n7_leaf0 d_in rst_n_in vdd vss sg13g2_dfrbpq_1" in lines
+    assert "xinput_d d_in d vdd vss sg13g2_buf_1" in lines
+    assert not any(line.startswith("xclkroot_d ") for line in lines)
+
+
+def test_clock_gate_latch_follows_the_gate_level_state(tmp_path):
+    module, kit = gated(tmp_path)
+    states = seqcurrent.flops(module, kit)
+    assert sorted(states) == [("cell0", "sg13g2_dfrbpq_1"), ("cell2", "sg13g2_lgcp_1")]
+    bench = seqcurrent.gate_bench(states)
+    assert '$display("flop cell2 %b", dut.cell2.int_fwire_int_GATE);' in bench
+    assert '$display("flop cell0 %b", dut.cell0.Q);' in bench
+
+    for value, latch, inverse in (("0", "0", "{vdd}"), ("1", "{vdd}", "0")):
+        lines = seqcurrent.initial_conditions(f"locked 1\nflop cell0 1\nflop cell2 {value}\n", states)
+        assert f".ic v(xseq.xcell2.int_GATE)={latch}" in lines.splitlines()
+        assert f".ic v(xseq.xcell2.net1)={inverse}" in lines.splitlines()
+
+
+def test_clock_gate_without_its_latch_nodes_fails(tmp_path):
+    module, kit = gated(tmp_path, GATE_CELL.replace("int_GATE", "latch"))
+    with pytest.raises(MeasureError):
+        seqcurrent.flops(module, kit)
 
 
 @pytest.mark.parametrize("dump", ["locked 0\nflop cell0 1\n", "locked 1\nflop cell0 x\n", "locked 1\n"])
