@@ -1,4 +1,4 @@
-Charge pump currents at the output compliance ends, 20 uA and 40 uA pumps
+Charge pump currents at the output compliance ends, 20 uA and 40 uA pumps and the DLL's copy pump
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -57,6 +57,57 @@ vrampout rampout 0 pwl(0 0 50n {vdd/2})
 xrampdrvh rampon lo vramp 0 sg13g2_inv_1
 xrampdrvl rampoff rampon vramp 0 sg13g2_inv_1
 xramp rampon rampoff rampoff rampon rampout b15 vramp 0 pescal_cp icp=20u
+
+* UNIT CURRENT FOR THE COPY PUMP
+* A copy of the array's ring-copy V-to-I and NMOS diode (XRR, XMVR, XMBR, XMDNR) with its vctrl on
+* the pump's output, as in the DLL. The unit current is read at the diode's drain.
+.subckt cp_unit vctrl vbn diode vdd vss
+xres vdd source vss rppd w=0.5u l=96u
+xvtoi vbn vctrl source source sg13_lv_pmos w=8u l=1u ng=4
+xbleed vbn vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
+xdiode diode vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+.ends
+
+* COPY PUMPS, UP AND DN ASSERTED
+vcopylou colu 0 0.2
+vcopymidu comu 0 {vdd/2}
+vcopyhiu cohu 0 {vdd-0.2}
+vcopylod cold 0 0.2
+vcopymidd comd 0 {vdd/2}
+vcopyhid cohd 0 {vdd-0.2}
+vunitlo vbnlo ulo 0
+vunitmid vbnmid umid 0
+vunithi vbnhi uhi 0
+xunitlo colu vbnlo ulo vdd 0 cp_unit
+xunitmid comu vbnmid umid vdd 0 cp_unit
+xunithi cohu vbnhi uhi vdd 0 cp_unit
+xcopylou on off off on colu vbnlo vdd 0 pescal_cp_copy ratio=8
+xcopymidu on off off on comu vbnmid vdd 0 pescal_cp_copy ratio=8
+xcopyhiu on off off on cohu vbnhi vdd 0 pescal_cp_copy ratio=8
+xcopylod off on on off cold vbnlo vdd 0 pescal_cp_copy ratio=8
+xcopymidd off on on off comd vbnmid vdd 0 pescal_cp_copy ratio=8
+xcopyhid off on on off cohd vbnhi vdd 0 pescal_cp_copy ratio=8
+
+* COPY PUMP FROM A SUPPLY RAMP
+* As the 20 uA pump above, with its unit copy on the same ramp. After power-up dll_rst holds vctrl
+* at ground, so vctrl and the output sit at the low level here. The 2 pF on vbn is the coarse NMOS
+* filter, which the bypass ties to vbn while fast is high.
+vcopyrampout copyout 0 pwl(0 0 50n 0.2)
+vunitramp vbnramp uramp 0
+xunitramp copyout vbnramp uramp vramp 0 cp_unit
+xfilterramp vbnramp 0 cap_cmim w=36.5u l=36.5u
+xcopyramp rampon rampoff rampoff rampon copyout vbnramp vramp 0 pescal_cp_copy ratio=8
+
+* COPY PUMP AFTER A STEP OF VCTRL
+* vctrl leaves the reset level as the DLL starts, and the unit current falls about three times. The
+* source and the sink must follow it together, or the difference drains the dump node.
+vstep vstep 0 pwl(0 0 20n 0 50n {vdd/2})
+vstepup stepup vstep 0
+vstepdn stepdn vstep 0
+xunitstep vstep vbnstep vbnstep vdd 0 cp_unit
+xfilterstep vbnstep 0 cap_cmim w=36.5u l=36.5u
+xstepup on off off on stepup vbnstep vdd 0 pescal_cp_copy ratio=8
+xstepdn off on on off stepdn vbnstep vdd 0 pescal_cp_copy ratio=8
 
 .control
 set num_threads=1
@@ -118,9 +169,39 @@ echo "idd_ua_40u = $&idd40"
 let vb = v(b13)
 echo "ibias_v = $&vb"
 
+* copy pump against its unit current, vctrl at the output level
+let unitlo = i(vunitlo)*1e6
+let unitmid = i(vunitmid)*1e6
+let unithi = i(vunithi)*1e6
+let cu_lo = i(vcopylou)*1e6
+let cu_mid = i(vcopymidu)*1e6
+let cu_hi = i(vcopyhiu)*1e6
+let cd_lo = -i(vcopylod)*1e6
+let cd_mid = -i(vcopymidd)*1e6
+let cd_hi = -i(vcopyhid)*1e6
+let ru_lo = cu_lo/unitlo
+let ru_mid = cu_mid/unitmid
+let ru_hi = cu_hi/unithi
+let rd_lo = cd_lo/unitlo
+let rd_mid = cd_mid/unitmid
+let rd_hi = cd_hi/unithi
+echo "unit_ua_lo = $&unitlo"
+echo "unit_ua_mid = $&unitmid"
+echo "unit_ua_hi = $&unithi"
+echo "copy_iup_ua_lo = $&cu_lo"
+echo "copy_iup_ua_mid = $&cu_mid"
+echo "copy_idn_ua_mid = $&cd_mid"
+echo "copy_up_ratio_lo = $&ru_lo"
+echo "copy_up_ratio_mid = $&ru_mid"
+echo "copy_up_ratio_hi = $&ru_hi"
+echo "copy_dn_ratio_lo = $&rd_lo"
+echo "copy_dn_ratio_mid = $&rd_mid"
+echo "copy_dn_ratio_hi = $&rd_hi"
+
 * up current 100 ns and 200 ns after the supply reaches 90%, against the settled pump at the same level
 set upref = $&iu20m
-save vrampout#branch
+set copyref = $&cu_lo
+save vrampout#branch vcopyrampout#branch vstepup#branch vstepdn#branch
 tran 0.1n 250n
 meas tran start_a find i(vrampout) at=145n
 meas tran settle_a find i(vrampout) at=245n
@@ -130,5 +211,21 @@ let settle_pct = 100*settle_a*1e6/$upref
 echo "start_ua = $&start_ua"
 echo "start_pct = $&start_pct"
 echo "settle_pct = $&settle_pct"
+meas tran copy_start_a find i(vcopyrampout) at=145n
+meas tran copy_settle_a find i(vcopyrampout) at=245n
+let copy_start_pct = 100*copy_start_a*1e6/$copyref
+let copy_settle_pct = 100*copy_settle_a*1e6/$copyref
+echo "copy_start_pct = $&copy_start_pct"
+echo "copy_settle_pct = $&copy_settle_pct"
+
+* up against dn current 100 and 200 ns after the step starts
+meas tran step_up1 find i(vstepup) at=120n
+meas tran step_dn1 find i(vstepdn) at=120n
+meas tran step_up2 find i(vstepup) at=220n
+meas tran step_dn2 find i(vstepdn) at=220n
+let step_mm1 = 200*(step_up1+step_dn1)/(step_up1-step_dn1)
+let step_mm2 = 200*(step_up2+step_dn2)/(step_up2-step_dn2)
+echo "copy_step_mismatch_pct_100 = $&step_mm1"
+echo "copy_step_mismatch_pct_200 = $&step_mm2"
 .endc
 .end

@@ -19,7 +19,7 @@ cref ref 0 20f  $ estimated wire load of the reference
 
 * DLL, ARRAY AND RING BIAS
 * The PLL is left out, so vtune sits at mid-supply.
-xdll ref tap16 dll_rst vctrl vdd 0 pescal_dll
+xdll ref tap16 dll_rst vctrl vbn vdd 0 pescal_dll
 xarray ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + vctrl ring_en ring vbn vbp vbnc vbpc vbnf vbpf vdd 0 pescal_array
 * The ring is held off to save CPU time. The lock testbench runs it with the line locked.
@@ -34,6 +34,16 @@ xclkload clk_tree clk vdd 0 sg13g2_buf_16
 * No divider here, so the sequencer waits in RELEASE once the DLL has locked.
 xseq ref 0 rst_n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + dll_rst div_rst pll_rst fast vco_en locked vdd 0 pescal_seqif
+
+* PUMP CURRENT PROBE
+* A second copy of the DLL's pump (keep its ratio equal to the one in pescal_dll) on the same vbn,
+* with up held on and its output held at vctrl, reads the current that the loop's pump carries.
+* Its gates add about 0.1 pF to vbn.
+xprobeon probe_on 0 vdd 0 sg13g2_inv_1
+xprobeoff probe_off probe_on vdd 0 sg13g2_inv_1
+xprobe probe_on probe_off probe_off probe_on probe_out vbn vdd 0 pescal_cp_copy ratio=8
+vprobe probe_out probe_held 0
+eprobe probe_held 0 vctrl 0 1
 
 * DISTURBANCE
 * dll_start 2 and 3 pull vctrl to VDD or to ground for 50 ns at 600 ns, from lock, with a kit transistor.
@@ -53,7 +63,7 @@ xpulln vctrl pulln_gate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 .control
 set num_threads=1
-save v(ref) v(tap1) v(tap2) v(tap16) v(dll_rst) v(vctrl)
+save v(ref) v(tap1) v(tap2) v(tap16) v(dll_rst) v(vctrl) v(xdll.up) v(xdll.dn) v(pullp_gate) v(pulln_gate) v(vdd) vprobe#branch
 * The ring is off, so the line's slow edges set the step.
 if dll_start > 1.5
   tran 50p 1.2u
@@ -66,9 +76,14 @@ let tap2 = v(tap2)
 let tap16 = v(tap16)
 let dll_rst = v(dll_rst)
 let vctrl = v(vctrl)
+* The detector's dn drives the pump's up input, so it raises vctrl.
+let raise = v(xdll.dn)
+let lower = v(xdll.up)
+let pull = v(pulln_gate) + v(vdd) - v(pullp_gate)
+let probe = i(vprobe)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata dll.txt ref tap1 tap2 tap16 dll_rst vctrl
+wrdata dll.txt ref tap1 tap2 tap16 dll_rst vctrl raise lower pull probe
 .endc
 .end

@@ -1,3 +1,28 @@
+* OUTPUT STAGE
+* The source and the sink are each made of units, and each unit carries the current that pbias
+* and ibias set in one bias unit.
+.subckt pescal_cp_out up upb dn dnb out dump ibias pbias vdd vss units=8
+
+* SOURCE AND SINK
+* Both are self-cascodes: a long bottom device under a wide top device on the same gate. That keeps
+* the output resistance up with under 0.2 V of headroom, where a biased cascode will not fit.
+xsourcetop psrc pbias sourcemid vdd sg13_lv_pmos w={units*40u} l=1u ng={2*units}
+xsourcebot sourcemid pbias vdd vdd sg13_lv_pmos w={units*10u} l=4u ng={units}
+xsinktop nsnk ibias sinkmid vss sg13_lv_nmos w={units*18u} l=1u ng={units}
+xsinkbot sinkmid ibias vss vss sg13_lv_nmos w={units*3u} l=4u ng={units}
+
+* STEERING SWITCHES
+* Wider switches buy headroom but inject more charge into out.
+xupout out upb psrc vdd sg13_lv_pmos w={units*0.25u} l=0.13u ng=1  $ about 0.1 V drop at icp
+xupdump dump up psrc vdd sg13_lv_pmos w={units*0.25u} l=0.13u ng=1  $ same as its pair
+xdnout out dn nsnk vss sg13_lv_nmos w={units*0.25u} l=0.13u ng=1  $ about 30 mV drop at 0.2 V
+xdndump dump dnb nsnk vss sg13_lv_nmos w={units*0.25u} l=0.13u ng=1  $ same as its pair
+
+* DUMP RESERVOIR
+xdumpcap dump vss cap_cmim w=8u l=8u  $ 0.1 pF, dominant pole of the dump buffer with the drains
+
+.ends pescal_cp_out
+
 .subckt pescal_cp_core up upb dn dnb out dump ibias vdd vss icp=20u
 .param units={floor(icp/2.5u+0.5)}
 
@@ -36,23 +61,8 @@ xkickinvp pbiaskick pbiasok vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1  $ minimum
 xkickinvn pbiaskick pbiasok vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1  $ minimum
 xhardkick pbias pbiaskick vss vss sg13_lv_nmos w=0.15u l=8u ng=1  $ about 3 uA, for ss where xsoftkick runs out of Vsg
 
-* SOURCE AND SINK
-* Both are self-cascodes: a long bottom device under a wide top device on the same gate. That keeps
-* the output resistance up with under 0.2 V of headroom, where a biased cascode will not fit.
-xsourcetop psrc pbias sourcemid vdd sg13_lv_pmos w={units*40u} l=1u ng={2*units}  $ icp/2.5u units
-xsourcebot sourcemid pbias vdd vdd sg13_lv_pmos w={units*10u} l=4u ng={units}  $ icp/2.5u units
-xsinktop nsnk ibias sinkmid vss sg13_lv_nmos w={units*18u} l=1u ng={units}  $ icp/2.5u units
-xsinkbot sinkmid ibias vss vss sg13_lv_nmos w={units*3u} l=4u ng={units}  $ icp/2.5u units
-
-* STEERING SWITCHES
-* Wider switches buy headroom but inject more charge into out.
-xupout out upb psrc vdd sg13_lv_pmos w={units*0.25u} l=0.13u ng=1  $ about 0.1 V drop at icp
-xupdump dump up psrc vdd sg13_lv_pmos w={units*0.25u} l=0.13u ng=1  $ same as its pair
-xdnout out dn nsnk vss sg13_lv_nmos w={units*0.25u} l=0.13u ng=1  $ about 30 mV drop at 0.2 V
-xdndump dump dnb nsnk vss sg13_lv_nmos w={units*0.25u} l=0.13u ng=1  $ same as its pair
-
-* DUMP RESERVOIR
-xdumpcap dump vss cap_cmim w=8u l=8u  $ 0.1 pF, dominant pole of the dump buffer with the drains
+* SOURCE, SINK AND SWITCHES
+xout up upb dn dnb out dump ibias pbias vdd vss pescal_cp_out units={units}
 
 .ends pescal_cp_core
 
@@ -62,3 +72,41 @@ xdumpcap dump vss cap_cmim w=8u l=8u  $ 0.1 pF, dominant pole of the dump buffer
 xcore up upb dn dnb out dump ibias vdd vss pescal_cp_core icp={icp}
 xbuffer out dump ibias vdd vss pescal_cpbuf  $ holds dump at out
 .ends pescal_cp
+
+* The DLL's pump carries ratio times the line's unit current, which it copies from the ring diode
+* node vbn, so the loop's per-cycle gain stays close over corners. Each output unit carries
+* copies/4 unit currents. Keep that near the 2.5 uA the output units are sized for, and ratio
+* falls in steps of copies/4.
+.subckt pescal_cp_copy up upb dn dnb out vbn vdd vss ratio=8 copies=4
+.param units={floor(ratio*4/copies+0.5)}
+
+* COPIES OF THE UNIT CURRENT
+* No start-up branch: dll_rst holds vctrl at ground, where the ring copy's V-to-I drives vbn fully.
+* The cascodes hold each copy's drain near vbn, the ring diode's own drain. Without them the copy
+* carries 20 to 100% more than the diode at L 0.5u.
+xshift vss vbn vbnshift vbnshift sg13_lv_pmos w=2u l=0.5u ng=1  $ own well, vbn shifted up by a Vgs
+xshiftload vdd vbnshift vss rhigh w=0.5u l=170u  $ 500 kohm
+xcopyp copypdrain vbn vss vss sg13_lv_nmos w={copies*2u} l=0.5u ng={copies}  $ copies of the ring's NMOS diode
+xcascodep pbias vbnshift copypdrain vss sg13_lv_nmos w={copies*2u} l=0.5u ng={copies}  $ as the copy
+xcopyn copyndrain vbn vss vss sg13_lv_nmos w={copies*2u} l=0.5u ng={copies}  $ second copy for the sink
+xcascoden pfeed vbnshift copyndrain vss sg13_lv_nmos w={copies*2u} l=0.5u ng={copies}  $ as the copy
+
+* PMOS BIAS
+xpdiodetop pbias pbias pdiodemid vdd sg13_lv_pmos w=160u l=1u ng=8  $ four units, as in the core
+xpdiodebot pdiodemid pbias vdd vdd sg13_lv_pmos w=40u l=4u ng=4  $ four units
+
+* NMOS BIAS
+* The sink's bias comes from its own copy through two light nodes, so that it settles about
+* as fast as pbias with its source gates. A sink that lags the source drains dump faster than
+* the buffer can refill it, and the dump level then leaks onto vctrl at every switching.
+xfdiodetop pfeed pfeed fdiodemid vdd sg13_lv_pmos w=160u l=1u ng=8  $ four units
+xfdiodebot fdiodemid pfeed vdd vdd sg13_lv_pmos w=40u l=4u ng=4  $ four units
+xfeedtop ibias pfeed feedmid vdd sg13_lv_pmos w=160u l=1u ng=8  $ four units into the diode
+xfeedbot feedmid pfeed vdd vdd sg13_lv_pmos w=40u l=4u ng=4  $ four units
+xdiodetop ibias ibias diodemid vss sg13_lv_nmos w=72u l=1u ng=4  $ four units
+xdiodebot diodemid ibias vss vss sg13_lv_nmos w=12u l=4u ng=4  $ four units
+
+* SOURCE, SINK AND SWITCHES
+xout up upb dn dnb out dump ibias pbias vdd vss pescal_cp_out units={units}
+xbuffer out dump ibias vdd vss pescal_cpbuf  $ holds dump at out, tails at one output unit
+.ends pescal_cp_copy

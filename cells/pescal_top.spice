@@ -10,10 +10,12 @@ ccp cp vss 20f  $ estimated wire load
 .ends pescal_pll
 
 * DELAY-LOCKED LOOP
-.subckt pescal_dll ref tap16 dll_rst vctrl vdd vss
+.subckt pescal_dll ref tap16 dll_rst vctrl vbn vdd vss
 * The line is short while its output leads, so the detector's dn raises vctrl.
+* The pump carries ratio unit currents. The per-cycle gain then goes as ratio over the V-to-I
+* resistor and the filter capacitor, not with the unit current, so scale ratio with the resistor.
 xpfd ref tap16 dll_rst up upb dn dnb vdd vss pescal_pfd
-xcp dn dnb up upb vctrl ibias vdd vss pescal_cp icp=40u  $ per-cycle gain near 0.25 on the line at lock
+xcp dn dnb up upb vctrl vbn vdd vss pescal_cp_copy ratio=8
 xfilter vctrl dll_rst vss pescal_dll_lf
 cvctrl vctrl vss 10f  $ estimated wire load
 .ends pescal_dll
@@ -23,7 +25,7 @@ cvctrl vctrl vss 10f  $ estimated wire load
 xinbuf ref_in ref vdd vss pescal_inbuf
 cref ref vss 30f  $ estimated wire load, reference to the line, detectors and sequencer
 
-xdll ref tap16 dll_rst vctrl vdd vss pescal_dll
+xdll ref tap16 dll_rst vctrl vbn vdd vss pescal_dll
 xarray ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + vctrl vco_en ring vbn vbp vbnc vbpc vbnf vbpf vdd vss pescal_array
 xvcobias vbp vbn vtune fast vbpc vbnc vbpf vbnf vdd vss pescal_vcobias
