@@ -2,6 +2,7 @@ Pescal DLL lock from power-up, from a rail, and after a disturbance
 
 .include $ROOT/cells/pescal_top.spice
 .csparam dll_start = {dll_start}
+.param pump_ratio=8  $ pescal_dll's default, set here for the probe too and for sweeps
 
 * SUPPLY AND RESET
 * rst_n is released soon after the supply is up to keep the run short.
@@ -19,7 +20,7 @@ cref ref 0 20f  $ estimated wire load of the reference
 
 * DLL, ARRAY AND RING BIAS
 * The PLL is left out, so vtune sits at mid-supply.
-xdll ref tap16 dll_rst vctrl vbn vdd 0 pescal_dll
+xdll ref tap16 dll_rst vctrl vbn vdd 0 pescal_dll ratio={pump_ratio}
 xarray ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + vctrl ring_en ring vbn vbp vbnc vbpc vbnf vbpf vdd 0 pescal_array
 * The ring is held off to save CPU time. The lock testbench runs it with the line locked.
@@ -36,12 +37,11 @@ xseq ref 0 rst_n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 
 + dll_rst div_rst pll_rst fast vco_en locked vdd 0 pescal_seqif
 
 * PUMP CURRENT PROBE
-* A second copy of the DLL's pump (keep its ratio equal to the one in pescal_dll) on the same vbn,
-* with up held on and its output held at vctrl, reads the current that the loop's pump carries.
-* Its gates add about 0.1 pF to vbn.
+* A second copy of the DLL's pump on the same vbn, with up held on and its output held at vctrl,
+* reads the current that the loop's pump carries. Its gates add about 0.1 pF to vbn.
 xprobeon probe_on 0 vdd 0 sg13g2_inv_1
 xprobeoff probe_off probe_on vdd 0 sg13g2_inv_1
-xprobe probe_on probe_off probe_off probe_on probe_out vbn vdd 0 pescal_cp_copy ratio=8
+xprobe probe_on probe_off probe_off probe_on probe_out vbn vdd 0 pescal_cp_copy ratio={pump_ratio}
 vprobe probe_out probe_held 0
 eprobe probe_held 0 vctrl 0 1
 

@@ -10,12 +10,12 @@ ccp cp vss 20f  $ estimated wire load
 .ends pescal_pll
 
 * DELAY-LOCKED LOOP
-.subckt pescal_dll ref tap16 dll_rst vctrl vbn vdd vss
+.subckt pescal_dll ref tap16 dll_rst vctrl vbn vdd vss ratio=8
 * The line is short while its output leads, so the detector's dn raises vctrl.
 * The pump carries ratio unit currents. The per-cycle gain then goes as ratio over the V-to-I
 * resistor and the filter capacitor, not with the unit current, so scale ratio with the resistor.
 xpfd ref tap16 dll_rst up upb dn dnb vdd vss pescal_pfd
-xcp dn dnb up upb vctrl vbn vdd vss pescal_cp_copy ratio=8
+xcp dn dnb up upb vctrl vbn vdd vss pescal_cp_copy ratio={ratio}
 xfilter vctrl dll_rst vss pescal_dll_lf
 cvctrl vctrl vss 10f  $ estimated wire load
 .ends pescal_dll
