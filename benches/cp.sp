@@ -58,6 +58,8 @@ xrampdrvh rampon lo vramp 0 sg13g2_inv_1
 xrampdrvl rampoff rampon vramp 0 sg13g2_inv_1
 xramp rampon rampoff rampoff rampon rampout b15 vramp 0 pescal_cp icp=20u
 
+.param copy_ratio=8  $ as in pescal_dll
+
 * UNIT CURRENT FOR THE COPY PUMP
 * A copy of the array's ring-copy V-to-I and NMOS diode (XRR, XMVR, XMBR, XMDNR) with its vctrl on
 * the pump's output, as in the DLL. The unit current is read at the diode's drain.
@@ -81,12 +83,17 @@ vunithi vbnhi uhi 0
 xunitlo colu vbnlo ulo vdd 0 cp_unit
 xunitmid comu vbnmid umid vdd 0 cp_unit
 xunithi cohu vbnhi uhi vdd 0 cp_unit
-xcopylou on off off on colu vbnlo vdd 0 pescal_cp_copy ratio=8
-xcopymidu on off off on comu vbnmid vdd 0 pescal_cp_copy ratio=8
-xcopyhiu on off off on cohu vbnhi vdd 0 pescal_cp_copy ratio=8
-xcopylod off on on off cold vbnlo vdd 0 pescal_cp_copy ratio=8
-xcopymidd off on on off comd vbnmid vdd 0 pescal_cp_copy ratio=8
-xcopyhid off on on off cohd vbnhi vdd 0 pescal_cp_copy ratio=8
+xcopylou on off off on colu vbnlo vdd 0 pescal_cp_copy ratio={copy_ratio}
+xcopymidu on off off on comu vbnmid vdd 0 pescal_cp_copy ratio={copy_ratio}
+xcopyhiu on off off on cohu vbnhi vdd 0 pescal_cp_copy ratio={copy_ratio}
+xcopylod off on on off cold vbnlo vdd 0 pescal_cp_copy ratio={copy_ratio}
+xcopymidd off on on off comd vbnmid vdd 0 pescal_cp_copy ratio={copy_ratio}
+xcopyhid off on on off cohd vbnhi vdd 0 pescal_cp_copy ratio={copy_ratio}
+
+* IDLE COPY PUMP ON ITS OWN SUPPLY
+vidlecopy vidlecopy 0 {vdd}
+vidleoutcopy coi 0 {vdd/2}
+xcopyidle off on off on coi vbnmid vidlecopy 0 pescal_cp_copy ratio={copy_ratio}
 
 * COPY PUMP FROM A SUPPLY RAMP
 * As the 20 uA pump above, with its unit copy on the same ramp. After power-up dll_rst holds vctrl
@@ -96,7 +103,7 @@ vcopyrampout copyout 0 pwl(0 0 50n 0.2)
 vunitramp vbnramp uramp 0
 xunitramp copyout vbnramp uramp vramp 0 cp_unit
 xfilterramp vbnramp 0 cap_cmim w=36.5u l=36.5u
-xcopyramp rampon rampoff rampoff rampon copyout vbnramp vramp 0 pescal_cp_copy ratio=8
+xcopyramp rampon rampoff rampoff rampon copyout vbnramp vramp 0 pescal_cp_copy ratio={copy_ratio}
 
 * COPY PUMP AFTER A STEP OF VCTRL
 * vctrl leaves the reset level as the DLL starts, and the unit current falls about three times. The
@@ -106,8 +113,8 @@ vstepup stepup vstep 0
 vstepdn stepdn vstep 0
 xunitstep vstep vbnstep vbnstep vdd 0 cp_unit
 xfilterstep vbnstep 0 cap_cmim w=36.5u l=36.5u
-xstepup on off off on stepup vbnstep vdd 0 pescal_cp_copy ratio=8
-xstepdn off on on off stepdn vbnstep vdd 0 pescal_cp_copy ratio=8
+xstepup on off off on stepup vbnstep vdd 0 pescal_cp_copy ratio={copy_ratio}
+xstepdn off on on off stepdn vbnstep vdd 0 pescal_cp_copy ratio={copy_ratio}
 
 .control
 set num_threads=1
@@ -197,6 +204,8 @@ echo "copy_up_ratio_hi = $&ru_hi"
 echo "copy_dn_ratio_lo = $&rd_lo"
 echo "copy_dn_ratio_mid = $&rd_mid"
 echo "copy_dn_ratio_hi = $&rd_hi"
+let iddcopy = -i(vidlecopy)*1e6
+echo "idd_ua_copy_mid = $&iddcopy"
 
 * up current 100 ns and 200 ns after the supply reaches 90%, against the settled pump at the same level
 set upref = $&iu20m
