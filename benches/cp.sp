@@ -58,16 +58,17 @@ xrampdrvh rampon lo vramp 0 sg13g2_inv_1
 xrampdrvl rampoff rampon vramp 0 sg13g2_inv_1
 xramp rampon rampoff rampoff rampon rampout b15 vramp 0 pescal_cp icp=20u
 
-.param copy_ratio=8  $ as in pescal_dll
+.param copy_ratio=0.5  $ as in pescal_dll
 
 * UNIT CURRENT FOR THE COPY PUMP
 * A copy of the array's ring-copy V-to-I and NMOS diode (XRR, XMVR, XMBR, XMDNR) with its vctrl on
 * the pump's output, as in the DLL. The unit current is read at the diode's drain.
 .subckt cp_unit vctrl vbn diode vdd vss
-xres vdd source vss rppd w=0.5u l=96u
-xvtoi vbn vctrl source source sg13_lv_pmos w=8u l=1u ng=4
+xres vdd source vss rppd w=2u l=12.2u
+xvtoi vbn vctrl source source sg13_lv_pmos w=32u l=1u ng=16
 xbleed vbn vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
-xdiode diode vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xdiode diode vbn diodemid vss sg13_lv_nmos w=4u l=0.5u ng=2
+xdiode2 diodemid vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 .ends
 
 * COPY PUMPS, UP AND DN ASSERTED
@@ -83,17 +84,17 @@ vunithi vbnhi uhi 0
 xunitlo colu vbnlo ulo vdd 0 cp_unit
 xunitmid comu vbnmid umid vdd 0 cp_unit
 xunithi cohu vbnhi uhi vdd 0 cp_unit
-xcopylou on off off on colu vbnlo vdd 0 pescal_cp_copy ratio={copy_ratio}
-xcopymidu on off off on comu vbnmid vdd 0 pescal_cp_copy ratio={copy_ratio}
-xcopyhiu on off off on cohu vbnhi vdd 0 pescal_cp_copy ratio={copy_ratio}
-xcopylod off on on off cold vbnlo vdd 0 pescal_cp_copy ratio={copy_ratio}
-xcopymidd off on on off comd vbnmid vdd 0 pescal_cp_copy ratio={copy_ratio}
-xcopyhid off on on off cohd vbnhi vdd 0 pescal_cp_copy ratio={copy_ratio}
+xcopylou on off off on colu vbnlo vdd 0 pescal_cp_copy ratio={copy_ratio} copies=1
+xcopymidu on off off on comu vbnmid vdd 0 pescal_cp_copy ratio={copy_ratio} copies=1
+xcopyhiu on off off on cohu vbnhi vdd 0 pescal_cp_copy ratio={copy_ratio} copies=1
+xcopylod off on on off cold vbnlo vdd 0 pescal_cp_copy ratio={copy_ratio} copies=1
+xcopymidd off on on off comd vbnmid vdd 0 pescal_cp_copy ratio={copy_ratio} copies=1
+xcopyhid off on on off cohd vbnhi vdd 0 pescal_cp_copy ratio={copy_ratio} copies=1
 
 * IDLE COPY PUMP ON ITS OWN SUPPLY
 vidlecopy vidlecopy 0 {vdd}
 vidleoutcopy coi 0 {vdd/2}
-xcopyidle off on off on coi vbnmid vidlecopy 0 pescal_cp_copy ratio={copy_ratio}
+xcopyidle off on off on coi vbnmid vidlecopy 0 pescal_cp_copy ratio={copy_ratio} copies=1
 
 * COPY PUMP FROM A SUPPLY RAMP
 * As the 20 uA pump above, with its unit copy on the same ramp. After power-up dll_rst holds vctrl
@@ -103,7 +104,7 @@ vcopyrampout copyout 0 pwl(0 0 50n 0.2)
 vunitramp vbnramp uramp 0
 xunitramp copyout vbnramp uramp vramp 0 cp_unit
 xfilterramp vbnramp 0 cap_cmim w=36.5u l=36.5u
-xcopyramp rampon rampoff rampoff rampon copyout vbnramp vramp 0 pescal_cp_copy ratio={copy_ratio}
+xcopyramp rampon rampoff rampoff rampon copyout vbnramp vramp 0 pescal_cp_copy ratio={copy_ratio} copies=1
 
 * COPY PUMP AFTER A STEP OF VCTRL
 * vctrl leaves the reset level as the DLL starts, and the unit current falls about three times. The
@@ -113,8 +114,8 @@ vstepup stepup vstep 0
 vstepdn stepdn vstep 0
 xunitstep vstep vbnstep vbnstep vdd 0 cp_unit
 xfilterstep vbnstep 0 cap_cmim w=36.5u l=36.5u
-xstepup on off off on stepup vbnstep vdd 0 pescal_cp_copy ratio={copy_ratio}
-xstepdn off on on off stepdn vbnstep vdd 0 pescal_cp_copy ratio={copy_ratio}
+xstepup on off off on stepup vbnstep vdd 0 pescal_cp_copy ratio={copy_ratio} copies=1
+xstepdn off on on off stepdn vbnstep vdd 0 pescal_cp_copy ratio={copy_ratio} copies=1
 
 .control
 set num_threads=1

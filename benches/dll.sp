@@ -2,7 +2,7 @@ Pescal DLL lock from power-up, from a rail, and after a disturbance
 
 .include $ROOT/cells/pescal_top.spice
 .csparam dll_start = {dll_start}
-.param pump_ratio=8  $ pescal_dll's default, set here for the probe too and for sweeps
+.param pump_ratio=0.5  $ pescal_dll's default, set here for the probe too and for sweeps
 
 * SUPPLY AND RESET
 * rst_n is released soon after the supply is up to keep the run short.
@@ -41,7 +41,7 @@ xseq ref 0 rst_n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 
 * reads the current that the loop's pump carries. Its gates add about 0.1 pF to vbn.
 xprobeon probe_on 0 vdd 0 sg13g2_inv_1
 xprobeoff probe_off probe_on vdd 0 sg13g2_inv_1
-xprobe probe_on probe_off probe_off probe_on probe_out vbn vdd 0 pescal_cp_copy ratio={pump_ratio}
+xprobe probe_on probe_off probe_off probe_on probe_out vbn vdd 0 pescal_cp_copy ratio={pump_ratio} copies=1
 vprobe probe_out probe_held 0
 eprobe probe_held 0 vctrl 0 1
 

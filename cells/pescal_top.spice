@@ -10,12 +10,13 @@ ccp cp vss 20f  $ estimated wire load
 .ends pescal_pll
 
 * DELAY-LOCKED LOOP
-.subckt pescal_dll ref tap16 dll_rst vctrl vbn vdd vss ratio=8
+.subckt pescal_dll ref tap16 dll_rst vctrl vbn vdd vss ratio=0.5
 * The line is short while its output leads, so the detector's dn raises vctrl.
-* The pump carries ratio unit currents. The per-cycle gain then goes as ratio over the V-to-I
-* resistor and the filter capacitor, not with the unit current, so scale ratio with the resistor.
+* The pump carries half a unit current, so the per-cycle gain (line gain times pump current over
+* the filter capacitor) stays between about 0.1 and 0.4 while the unit current moves 3.5 times
+* over the corners. One copy of the unit feeds the pump, so each output unit carries a quarter.
 xpfd ref tap16 dll_rst up upb dn dnb vdd vss pescal_pfd
-xcp dn dnb up upb vctrl vbn vdd vss pescal_cp_copy ratio={ratio}
+xcp dn dnb up upb vctrl vbn vdd vss pescal_cp_copy ratio={ratio} copies=1
 xfilter vctrl dll_rst vss pescal_dll_lf
 cvctrl vctrl vss 10f  $ estimated wire load
 .ends pescal_dll
