@@ -56,12 +56,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The array's configuration runs beside the whole circuit's on two cores, since its DRC,
-# LVS and extraction are single-threaded. Its report is printed after the other's.
+# LVS and extraction are single-threaded, and the whole circuit's gets the rest, so the two
+# never start more simulations than there are cores. Its report is printed after the other's.
 signoff:
 	@mkdir -p build
-	@status=0; \
-	signoff run signoff/array.toml -j 2 > build/signoff_array.log 2>&1 & array=$$!; \
-	signoff run signoff/pescal.toml || status=1; \
+	@cores=$$(nproc); array_cores=2; [ $$cores -ge 4 ] || array_cores=1; \
+	pescal_cores=$$((cores - array_cores)); [ $$pescal_cores -ge 1 ] || pescal_cores=1; \
+	status=0; \
+	signoff run signoff/array.toml -j $$array_cores > build/signoff_array.log 2>&1 & array=$$!; \
+	signoff run signoff/pescal.toml -j $$pescal_cores || status=1; \
 	wait $$array || status=1; \
 	cat build/signoff_array.log; exit $$status
 

@@ -98,9 +98,9 @@ xcopyidle off on off on coi vbnmid vidlecopy 0 pescal_cp_copy ratio={copy_ratio}
 
 * COPY PUMP FROM A SUPPLY RAMP
 * As the 20 uA pump above, with its unit copy on the same ramp. After power-up dll_rst holds vctrl
-* at ground, so vctrl and the output sit at the low level here. The 2 pF on vbn is the coarse NMOS
+* at a quarter of VDD, so vctrl and the output follow that level here. The 2 pF on vbn is the coarse NMOS
 * filter, which the bypass ties to vbn while fast is high.
-vcopyrampout copyout 0 pwl(0 0 50n 0.2)
+vcopyrampout copyout 0 pwl(0 0 50n {vdd/4})
 vunitramp vbnramp uramp 0
 xunitramp copyout vbnramp uramp vramp 0 cp_unit
 xfilterramp vbnramp 0 cap_cmim w=36.5u l=36.5u

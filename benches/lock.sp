@@ -44,16 +44,22 @@ xoffset xtop.vbn xtop.vbn 0 0 sg13_lv_nmos w={-ring_offset*1u} l=0.5u ng=1
 .endif
 
 * INTEGRATION
-* The loops set the frequency, so trap at reltol 1e-3 serves here. The open-loop frequency
-* testbenches keep the accurate setting.
-.option method=trap reltol=1e-3
-.tran 50p 1.4u
+* The lock time follows the ring's simulated frequency, so every step is held to 15 ps (about
+* 40 a ring period at 1.6 GHz). At tt the run takes about 25 CPU minutes, 97 thousand time
+* points at 15 ms each; trap at reltol 1e-4 with the same step is the accurate setting that
+* the lock time is compared with outside CI.
+.option method=trap reltol=1e-3 klu
+.tran 50p 1.4u 0 15p
 
 .control
 set num_threads=1
+* ngspice sets trtol to 1 in a circuit with XSPICE code models (the sequencer's bridges);
+* xtrtol gives it back its default of 7, so the step limit above sets the steps.
+set xtrtol=7
 save v(clk_out) v(xtop.vtune) v(xtop.fast) v(xtop.div_rst) v(xtop.vbn) v(xtop.vbnc) v(xtop.vbp)
 + v(xtop.vbpc) v(xtop.xpll.up) v(xtop.xpll.dn) i(vdd)
 run
+rusage time tranpoints accept rejected traniter
 let idd = -i(vdd)
 let vtune = v(xtop.vtune)
 let fast = v(xtop.fast)

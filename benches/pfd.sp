@@ -48,11 +48,11 @@ xcpb upb upbb dnb dnbb outb biasb vdd 0 pescal_cp icp=40u
 xcpc upc upbc dnc dnbc outc biasc vdd 0 pescal_cp icp=20u
 xcpd upd upbd dnd dnbd outd biasd vdd 0 pescal_cp icp=40u
 xcpe upe upbe dne dnbe oute biase vdd 0 pescal_cp icp=40u
-xlfa outa 0 0 pescal_dll_lf
-xlfb outb 0 0 pescal_dll_lf
-xlfc outc 0 0 pescal_dll_lf
-xlfd outd 0 0 pescal_dll_lf
-xlfe oute 0 0 pescal_dll_lf
+xlfa outa 0 vdd 0 pescal_dll_lf
+xlfb outb 0 vdd 0 pescal_dll_lf
+xlfc outc 0 vdd 0 pescal_dll_lf
+xlfd outd 0 vdd 0 pescal_dll_lf
+xlfe oute 0 vdd 0 pescal_dll_lf
 .ic v(outa)={vdd/2} v(outb)={vdd/2} v(outc)={vdd/2} v(outd)={vdd/2} v(oute)={vdd/2}
 
 .control

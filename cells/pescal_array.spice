@@ -1,9 +1,11 @@
 * LINE CELL
-* One unit, with dummies for eleven more units on every node. A ring stage is ten units,
-* so every node of a line cell carries 1.2 times a ring stage's charge at a tenth of its
+* One unit, with dummies for 11.5 more units on every node. A ring stage is ten units,
+* so every node of a line cell carries 1.25 times a ring stage's charge at a tenth of its
 * current. On steady reference edges a line cell with dummies for nine units delayed only
 * 0.82 to 0.83 times ten ring stages at every corner (its nodes finish their swing between
-* edges, a ring's never do), and the extra charge puts that constant ratio near 1.
+* edges, a ring's never do), and the extra charge puts that constant ratio near 1. The
+* count is the one design constant of that ratio: eleven units gave 0.955 to 0.978 over the
+* corners with the ring's own bias, 11.5 units 0.986 to 1.011 (cellratio testbench).
 .subckt pescal_array_cell in out tap vbp vbn vbpc vbnc vdd vss
 XMPS np vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1         $ L 0.5u for matching, flicker and rout
 XMPW out in np vdd sg13_lv_pmos w=0.68u l=0.13u ng=1      $ short switch, 2.25 times minimum
@@ -13,20 +15,20 @@ XMTN tap out vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    $ 1x tap inverter, min
 XMTP tap out vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1    $ minimum size
 
 * internal nodes
-XDPJ np vdd vdd vdd sg13_lv_pmos w=27.5u l=0.5u ng=11     $ half of eleven starving drains, gate off
-XDPC np vbp np vdd sg13_lv_pmos w=13.75u l=0.5u ng=11     $ channel charge of eleven starving units
-XDPS np vdd vdd vdd sg13_lv_pmos w=7.48u l=0.13u ng=11    $ eleven switch sources, gate off
-XDNJ nn vss vss vss sg13_lv_nmos w=11u l=0.5u ng=11       $ as on np
-XDNC nn vbn nn vss sg13_lv_nmos w=5.5u l=0.5u ng=11       $ quarter width matched the triode charge
-XDNS nn vss vss vss sg13_lv_nmos w=3.74u l=0.13u ng=11    $ eleven switch sources, gate off
+XDPJ np vdd vdd vdd sg13_lv_pmos w=28.75u l=0.5u ng=11     $ half of 11.5 starving drains, gate off
+XDPC np vbp np vdd sg13_lv_pmos w=14.38u l=0.5u ng=11     $ channel charge of 11.5 starving units
+XDPS np vdd vdd vdd sg13_lv_pmos w=7.82u l=0.13u ng=11    $ 11.5 switch sources, gate off
+XDNJ nn vss vss vss sg13_lv_nmos w=11.5u l=0.5u ng=11       $ as on np
+XDNC nn vbn nn vss sg13_lv_nmos w=5.75u l=0.5u ng=11       $ quarter width matched the triode charge
+XDNS nn vss vss vss sg13_lv_nmos w=3.91u l=0.13u ng=11    $ 11.5 switch sources, gate off
 Cwp np vss 4.8f                                           $ estimated wire load, 1.2 times a stage's
 Cwn nn vss 4.8f
 
 * output node
-XDPO out vdd vdd vdd sg13_lv_pmos w=7.48u l=0.13u ng=11   $ eleven switch drains, gate off
-XDNO out vss vss vss sg13_lv_nmos w=3.74u l=0.13u ng=11   $ eleven switch drains, gate off
-XDPG vdd out vdd vdd sg13_lv_pmos w=7.48u l=0.13u ng=11   $ gates of eleven next switches
-XDNG vss out vss vss sg13_lv_nmos w=3.74u l=0.13u ng=11   $ gates of eleven next switches
+XDPO out vdd vdd vdd sg13_lv_pmos w=7.82u l=0.13u ng=11   $ 11.5 switch drains, gate off
+XDNO out vss vss vss sg13_lv_nmos w=3.91u l=0.13u ng=11   $ 11.5 switch drains, gate off
+XDPG vdd out vdd vdd sg13_lv_pmos w=7.82u l=0.13u ng=11   $ gates of 11.5 next switches
+XDNG vss out vss vss sg13_lv_nmos w=3.91u l=0.13u ng=11   $ gates of 11.5 next switches
 Cw out vss 3.6f                                           $ estimated wire load, 1.2 times a stage's
 .ends pescal_array_cell
 

@@ -17,7 +17,7 @@ ccp cp vss 20f  $ estimated wire load
 * over the corners. One copy of the unit feeds the pump, so each output unit carries a quarter.
 xpfd ref tap16 dll_rst up upb dn dnb vdd vss pescal_pfd
 xcp dn dnb up upb vctrl vbn vdd vss pescal_cp_copy ratio={ratio} copies=1
-xfilter vctrl dll_rst vss pescal_dll_lf
+xfilter vctrl dll_rst vdd vss pescal_dll_lf
 cvctrl vctrl vss 10f  $ estimated wire load
 .ends pescal_dll
 

@@ -27,39 +27,62 @@ XMVN vmid fast vtune vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ start-up tie, small
 XMVP vmid fastb vtune vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * FINE V-TO-I
-* A degenerated NMOS pair compares vtune with mid-supply. Each tail is half a bias unit on
-* vbnc. The fine diode gets four times the A side less twice the B side, so it carries one
-* unit at vtune = VDD/2, none at the bottom of the range and about 2.7 units at the top.
-* The ring slows little per unit near its top speed, so the range needs that much. Half-unit
-* tails keep the branch near one unit current in all.
-XMTA sa vbnc ta vss sg13_lv_nmos w=2u l=0.5u ng=1           $ half a bias unit (two units in series), ratiometric tail
-XMTA2 ta vbnc vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMTB sb vbnc tb vss sg13_lv_nmos w=2u l=0.5u ng=1           $ twin tail
-XMTB2 tb vbnc vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMIA pd vtune sa vss sg13_lv_nmos w=20u l=0.5u ng=8        $ wide for a low Vgs
-XMIB pe vmid sb vss sg13_lv_nmos w=20u l=0.5u ng=8         $ twin input at mid-supply
-XRD sa sb vss rppd w=0.5u l=157u                           $ 82 kohm sets Kfine
-XMPD pd pd vdd vdd sg13_lv_pmos w=24u l=3u ng=2            $ W/L 8
-XMPO po pd vdd vdd sg13_lv_pmos w=96u l=3u ng=8            $ 4:1 into the fine diode
-XMPK vfd vss po vdd sg13_lv_pmos w=16u l=2u ng=4            $ cascode at a grounded gate, puts XMPO near XMPD's Vds
-XMPE pe pe vdd vdd sg13_lv_pmos w=24u l=3u ng=2            $ B side diode, same load as the A side
-XMPS ps pe vdd vdd sg13_lv_pmos w=48u l=3u ng=4            $ twice the B side
-XMPSK nb vss ps vdd sg13_lv_pmos w=8u l=2u ng=2            $ cascode as XMPK
-XMNB nb nb nbm vss sg13_lv_nmos w=4u l=0.5u ng=2            $ bias unit diode
-XMNB2 nbm nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMSF vfd nb sfm vss sg13_lv_nmos w=4u l=0.5u ng=2           $ takes twice the B side off the output
-XMSF2 sfm nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+* The fine line is the ring's NMOS diode voltage plus a shift of about 0.26 times vtune - vmid,
+* built as a current through XRO. The gain is the ratio of two rhigh resistors, so it holds at
+* every corner, and at mid vtune the shift is zero whatever the corner. A PMOS pair keeps its
+* tails in saturation at 1.08 V, where an NMOS pair at mid-supply ran out of headroom.
+* The tails are a copy of the unit current, so the A side's NMOS mirror runs at the unit's
+* current density and sits at the same drain voltage as its output on vx.
+XMCN cp vbn cn1 vss sg13_lv_nmos w=0.15u l=0.5u ng=1       $ four narrow units in series, 1/54 of a unit
+XMCN2 cn1 vbn cn2 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMCN3 cn2 vbn cn3 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMCN4 cn3 vbn vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMCP cp cp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XMTA sa cp vdd vdd sg13_lv_pmos w=4u l=2u ng=1              $ tails, weak inversion for a low saturation voltage
+XMTB sb cp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XMIA na vtune sa vdd sg13_lv_pmos w=64u l=2u ng=8
+XMIB vx vmid sb vdd sg13_lv_pmos w=64u l=2u ng=8
+XRD sa sb vss rhigh w=0.5u l=800u                           $ 2.2 Mohm
+XMNA na na na1 vss sg13_lv_nmos w=0.15u l=0.5u ng=1         $ same stack as XMCN
+XMNA2 na1 na na2 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMNA3 na2 na na3 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMNA4 na3 na vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMNAO vx na no1 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMNAO2 no1 na no2 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMNAO3 no2 na no3 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMNAO4 no3 na vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XRO vx vbn vss rhigh w=0.5u l=120u                          $ 330 kohm, gain 2 XRO/XRD
 
-* FINE DIODE AND FILTER
-* The V-to-I's own noise is filtered by XRF and the capacitors on vbnf. vtune reaches vbnf
-* directly through XCC, whose share of the capacitance on vbnf equals the V-to-I's gain at
-* mid vtune, so the fine line has no pole inside the PLL bandwidth.
-XMDNF vfd vfd dnf vss sg13_lv_nmos w=4u l=0.5u ng=2         $ bias unit
-XMDNF2 dnf vfd vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-XRF vfd vbnf vss rhigh w=0.5u l=5440u                      $ 16 Mohm, its noise is the branch's main term
+* RANGE BOOST
+* At ss the ring runs near its top speed, and +12% needs the fine units at about four times
+* their current, a shift of 0.4 V at 1.08 V. Two pairs add current into vx only beyond
+* 0.2 VDD from mid-supply, so the gain at mid vtune stays the ratio above. At 105 C their
+* tails still add about a third to it.
+XRH1 vdd vhi vss rhigh w=0.5u l=120u                        $ vhi and vlo at 0.7 and 0.3 VDD
+XRH2 vhi vm2 vss rhigh w=0.5u l=80u
+XRH3 vm2 vlo vss rhigh w=0.5u l=80u
+XRH4 vlo vss vss rhigh w=0.5u l=120u
+XMUA pu vtune tu vss sg13_lv_nmos w=8u l=1u ng=2
+XMUB vdd vhi tu vss sg13_lv_nmos w=8u l=1u ng=2
+XMUT tu vbn tu1 vss sg13_lv_nmos w=0.2u l=0.5u ng=1          $ 1/20 of a unit
+XMUT2 tu1 vbn vss vss sg13_lv_nmos w=0.2u l=0.5u ng=1
+XMPU pu pu vdd vdd sg13_lv_pmos w=16u l=2u ng=1
+XMPUO vx pu vdd vdd sg13_lv_pmos w=16u l=2u ng=1            $ wide, so that vx reaches VDD - 35 mV
+XMDT td cp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XMDA nd vtune td vdd sg13_lv_pmos w=16u l=1u ng=4
+XMDB vss vlo td vdd sg13_lv_pmos w=16u l=1u ng=4
+XMND nd nd vss vss sg13_lv_nmos w=1u l=2u ng=1
+XMNDO vx nd vss vss sg13_lv_nmos w=1u l=2u ng=1
+
+* FINE FILTER
+* The V-to-I's noise is filtered by XRF and the capacitors on vbnf. vtune reaches vbnf
+* directly through XCC, whose share of the capacitance on vbnf equals the DC gain at tt,
+* so the fine line has no doublet there. XRF is 8 Mohm because the fine gates leak about
+* 2.6 nA at the top of the range at 105 C.
+XRF vx vbnf vss rhigh w=0.5u l=2720u                       $ 8 Mohm
 XCF vbnf vss cap_cmim w=27u l=27u                          $ 1.1 pF
-XCC vtune vbnf cap_cmim w=23.9u l=23.9u                    $ 0.86 pF, vtune's direct path
-XMBFN vfd fast vbnf vss sg13_lv_nmos w=2u l=0.13u ng=1     $ bypass while fast is high, as on vbnc
+XCC vtune vbnf cap_cmim w=19.2u l=19.2u                    $ 0.55 pF, vtune's direct path
+XMBFN vbn fast vbnf vss sg13_lv_nmos w=2u l=0.13u ng=1     $ bypass while fast is high, as on vbnc
 
 * PMOS FINE LINE
 * Two bias units each, so that vbpf follows vbnf well past the PLL bandwidth

@@ -130,7 +130,7 @@ rpllhold cp half 1g
 
 * DLL FILTER
 * The idle 20 uA pump loads vctrl. A PMOS stands in for the replica's V-to-I input.
-xdll vctrl rstdll 0 pescal_dll_lf
+xdll vctrl rstdll vdd 0 pescal_dll_lf
 xdllpump lo vlogic lo vlogic vctrl dllbias vdd 0 pescal_cp icp=40u
 xctrlp ctrli vctrl vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xctrln ctrli ctrli 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
@@ -180,7 +180,7 @@ xcppll uppll upbpll dnpll dnbpll cp biaspll vdd 0 pescal_cp icp=40u
 xlfpll cp vtune rstlf vdd 0 pescal_pll_lf
 xpfddll refdll fbdll rst updll upbdll dndll dnbdll vdddll 0 pescal_pfd
 xcpdll updll upbdll dndll dnbdll vctrl biasdll vdd 0 pescal_cp icp=40u
-xlfdll vctrl rstlf 0 pescal_dll_lf
+xlfdll vctrl rstlf vdd 0 pescal_dll_lf
 .ic v(cp)={vdd/2} v(vtune)={vdd/2} v(xlfpll.mid)={vdd/2} v(vctrl)={vdd/2}
 
 .control

@@ -229,3 +229,15 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: the first cellratio runs on steady edges printed no ring frequency.
 - Cause: the search destroys each transient's plot, and with it the operating point's supply vector, so `alter ven dc = {vdd}` failed in the control block and the ring stayed off.
 - Fix: the supply is read once after the first operating point, and the enable rises 1 ns into the ring's run from a pulse source, so the ring also starts from its stopped state.
+
+## Fine V-to-I: the fine units short of a coarse unit at ss
+
+- What failed: on the re-sized unit the fine current at mid vtune was 0.943 (tt), 0.689 (ss_hot), 0.716 (ss_cold) and 0.994 (ff_cold) times a coarse unit (ringbias testbench), and the bias drew 102 to 223 uA. With five of a stage's ten units on the fine lines, the ring ran slow at ss.
+- Cause: the degenerated NMOS pair compared vtune with mid-supply, and at 1.08 V its tails and its PMOS mirrors ran out of headroom at the re-sized unit's higher current; the fine current was four times one side less twice the other, so any error in either side was multiplied.
+- Fix: the fine line is the ring's own NMOS diode voltage plus a shift through a resistor, set by a PMOS pair with a resistor between its tails, so the gain is a ratio of two resistors of one kind and the shift is zero at mid vtune at every corner. Two small pairs add current beyond 0.3 and 0.7 VDD for the range at ss. ringbias testbench, all four corners: fine current 1.0082 (tt), 1.0066 (ss_hot), 1.0069 (ss_cold) and 1.0057 (ff_cold) times a coarse unit, the bias 42, 102, 105 and 35 uA.
+
+## DLL: the line started at ground was too slow to acquire at ss
+
+- What failed: with the loop filter reset to ground, the dll testbench from power-up ended at 0.928 periods at ss_hot and 0.945 at ss_cold after 600 ns (7% short at ss_hot after 32 reference cycles); and by the sequencer's code its acquisition timeout of 48 cycles would have restarted the DLL (read, not run).
+- Cause: at ss the re-sized V-to-I gives the line several times its lock current below about 0.25 V, where the line runs near its top speed and its delay hardly moves with vctrl (1.1 ns/V against 8 ns/V at the lock point). The pump, at half a unit current, slews vctrl through that region at about 1 mV/ns on 0.9 ns pulses.
+- Fix: the reset holds vctrl at a quarter of VDD from a resistor string that draws current only while dll_rst is high. That is below the lock point at every corner (0.36 to 0.69 of VDD), so the line still starts short of one period. dll testbench from power-up: 0.984 periods at ss_hot and 0.988 at ss_cold.
