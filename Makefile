@@ -40,12 +40,12 @@ seqcurrent:
 bench: rtl layout
 	signoff sim signoff/pescal.toml $(BENCH) --corner $(CORNER)
 
-# Design testbenches at tt and where the corners cross, two runs at a time (not part of make test)
+# Design testbenches at tt and where the corners cross, two runs at a time or JOBS (not part of make test)
 crossings: rtl
 	bash crossings/run.sh
 
 # Lock testbench at tt and ss_hot from four divider phases and with the ring 8% fast and slow,
-# three runs at a time (not part of make test)
+# three runs at a time or JOBS (not part of make test)
 offsets: rtl
 	bash offsets/run.sh
 

@@ -33,8 +33,8 @@ Xoffset vbn vbn 0 0 sg13_lv_nmos w={-ring_offset*1u} l=0.5u ng=1  $ steals a sha
 .endif
 
 * LOADS
-* Taps 1 to 15 go to the sequencer's flops, tap16 to the PFD and ring to the output
-* buffer. Kit inverters stand in for those inputs.
+* Taps 1 to 15 go to the sequencer's flops and tap16 to the PFD. Kit inverters stand in
+* for those inputs.
 Xl1 l1 tap1 vdd 0 sg13g2_inv_1
 Xl2 l2 tap2 vdd 0 sg13g2_inv_1
 Xl3 l3 tap3 vdd 0 sg13g2_inv_1
@@ -51,7 +51,12 @@ Xl13 l13 tap13 vdd 0 sg13g2_inv_1
 Xl14 l14 tap14 vdd 0 sg13g2_inv_1
 Xl15 l15 tap15 vdd 0 sg13g2_inv_1
 Xl16 l16 tap16 vdd 0 sg13g2_inv_1
-Xlring lring ring vdd 0 sg13g2_inv_2
+* The ring drives the output buffer, as in pescal_top, and the buffer drives the clock tree's
+* first buffer and the divider's clock. A kit inverter at the ring node had about twice the
+* buffer's input and ran the ring 8% slower than the whole circuit at tt.
+Xvcobuf ring clk divclk vdd 0 pescal_vcobuf
+Xclktree clktree clk vdd 0 sg13g2_buf_16
+Xdivload divload divclk vdd 0 sg13g2_inv_2  $ stands in for the divider's first TSPC clock gates, about 7 fF
 
 * INTEGRATION
 * Trap at reltol 1e-4 is the accurate setting for a free-running ring; gear damps it.

@@ -5,7 +5,7 @@
 * 0.82 to 0.83 times ten ring stages at every corner (its nodes finish their swing between
 * edges, a ring's never do), and the extra charge puts that constant ratio near 1. The
 * count is the one design constant of that ratio: eleven units gave 0.955 to 0.978 over the
-* corners with the ring's own bias, 11.5 units 0.986 to 1.011 (cellratio testbench).
+* corners with the ring's own bias, 11.5 units 0.985 to 1.012 (cellratio testbench).
 .subckt pescal_array_cell in out tap vbp vbn vbpc vbnc vdd vss
 XMPS np vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1         $ L 0.5u for matching, flicker and rout
 XMPW out in np vdd sg13_lv_pmos w=0.68u l=0.13u ng=1      $ short switch, 2.25 times minimum

@@ -5,15 +5,19 @@
 * diodes within tens of ns and the ring's enable charge comes from the diodes.
 * The NMOS line sets the ring's speed, so its resistor is large: at 1 MHz its thermal
 * noise on the capacitor falls as the square root of R, and the diodes' noise as R.
-* The NMOS lines have no PMOS bypass. A PMOS would be off at these levels, and its
-* drain junction leaks into the 20 Mohm node at 105 C (a few mV on vbnc).
+* The re-sized unit puts vbn near VDD - Vt at ss, where an NMOS bypass alone stays off: in
+* the lock testbench vbnc was still 42 mV (ss_hot) and 87 mV (ss_cold) below vbn at release.
+* So the NMOS lines get a PMOS half too, small because its drain junction leaks into the
+* 20 Mohm node at 105 C (scaled from the 90 pA of stage one's 4 um gate switches, about
+* 20 pA, or 0.4 mV on vbnc).
 XRFN vbn vbnc vss rhigh w=0.5u l=6800u                    $ 20 Mohm, dense rhigh
 XCFN vbnc vss cap_cmim w=36.5u l=36.5u                    $ 2 pF, a larger one slows the settling while fast is high
 XRFP vbp vbpc vss rhigh w=0.5u l=340u                     $ 1 Mohm, the PMOS line barely moves the ring
 XCFP vbpc vdd cap_cmim w=36.5u l=36.5u                    $ referred to vdd like the PMOS gates
 XMFI fastb fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ small, static
 XMFIP fastb fast vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMBNN vbn fast vbnc vss sg13_lv_nmos w=2u l=0.13u ng=1    $ bypass, NMOS alone at these low levels
+XMBNN vbn fast vbnc vss sg13_lv_nmos w=2u l=0.13u ng=1    $ bypass while fast is high
+XMBNP vbn fastb vbnc vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ PMOS half for ss, small for leakage
 XMBPN vbp fast vbpc vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMBPP vbp fastb vbpc vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
@@ -31,58 +35,39 @@ XMVP vmid fastb vtune vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * built as a current through XRO. The gain is the ratio of two rhigh resistors, so it holds at
 * every corner, and at mid vtune the shift is zero whatever the corner. A PMOS pair keeps its
 * tails in saturation at 1.08 V, where an NMOS pair at mid-supply ran out of headroom.
-* The tails are a copy of the unit current, so the A side's NMOS mirror runs at the unit's
-* current density and sits at the same drain voltage as its output on vx.
-XMCN cp vbn cn1 vss sg13_lv_nmos w=0.15u l=0.5u ng=1       $ four narrow units in series, 1/54 of a unit
-XMCN2 cn1 vbn cn2 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMCN3 cn2 vbn cn3 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMCN4 cn3 vbn vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMCP cp cp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-XMTA sa cp vdd vdd sg13_lv_pmos w=4u l=2u ng=1              $ tails, weak inversion for a low saturation voltage
-XMTB sb cp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-XMIA na vtune sa vdd sg13_lv_pmos w=64u l=2u ng=8
-XMIB vx vmid sb vdd sg13_lv_pmos w=64u l=2u ng=8
+* The tails copy XMCN, whose gate is on vbn, and the A side's NMOS mirror is the same device,
+* so its diode sits at vbn, the drain voltage of its output on vx at mid vtune. The mirror and
+* the tails carry about a fiftieth of a unit, and any mismatch between their halves shifts
+* vbnf through XRO, so they are long devices: with four narrow units in series (0.3 um2) the
+* pre-tune spread over mismatch samples at tt reached 3 to 11%.
+XMCN cp vbn vss vss sg13_lv_nmos w=1u l=13u ng=1            $ about 1/50 of a unit; long for matching (1.4 mV)
+XMCP cp cp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+XMTA sa cp vdd vdd sg13_lv_pmos w=64u l=2u ng=4             $ tails, weak inversion for a low saturation voltage
+XMTB sb cp vdd vdd sg13_lv_pmos w=64u l=2u ng=4             $ 128 um2, their mismatch shifts vbnf through XRO
+XMIA na vtune sa sa sg13_lv_pmos w=64u l=0.5u ng=8        $ short, wide and in its own well on its source: a low Vsg leaves the tails headroom at ss_cold
+XMIB vx vmid sb sb sg13_lv_pmos w=64u l=0.5u ng=8          $ as XMIA
 XRD sa sb vss rhigh w=0.5u l=800u                           $ 2.2 Mohm
-XMNA na na na1 vss sg13_lv_nmos w=0.15u l=0.5u ng=1         $ same stack as XMCN
-XMNA2 na1 na na2 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMNA3 na2 na na3 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMNA4 na3 na vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMNAO vx na no1 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMNAO2 no1 na no2 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMNAO3 no2 na no3 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-XMNAO4 no3 na vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMNA na na vss vss sg13_lv_nmos w=1u l=13u ng=1             $ same device as XMCN, so na sits at vbn
+XMNAO vx na vss vss sg13_lv_nmos w=1u l=13u ng=1            $ its mismatch with XMNA shifts vbnf through XRO
 XRO vx vbn vss rhigh w=0.5u l=120u                          $ 330 kohm, gain 2 XRO/XRD
 
-* RANGE BOOST
-* At ss the ring runs near its top speed, and +12% needs the fine units at about four times
-* their current, a shift of 0.4 V at 1.08 V. Two pairs add current into vx only beyond
-* 0.2 VDD from mid-supply, so the gain at mid vtune stays the ratio above. At 105 C their
-* tails still add about a third to it.
-XRH1 vdd vhi vss rhigh w=0.5u l=120u                        $ vhi and vlo at 0.7 and 0.3 VDD
-XRH2 vhi vm2 vss rhigh w=0.5u l=80u
-XRH3 vm2 vlo vss rhigh w=0.5u l=80u
-XRH4 vlo vss vss rhigh w=0.5u l=120u
-XMUA pu vtune tu vss sg13_lv_nmos w=8u l=1u ng=2
-XMUB vdd vhi tu vss sg13_lv_nmos w=8u l=1u ng=2
-XMUT tu vbn tu1 vss sg13_lv_nmos w=0.2u l=0.5u ng=1          $ 1/20 of a unit
-XMUT2 tu1 vbn vss vss sg13_lv_nmos w=0.2u l=0.5u ng=1
-XMPU pu pu vdd vdd sg13_lv_pmos w=16u l=2u ng=1
-XMPUO vx pu vdd vdd sg13_lv_pmos w=16u l=2u ng=1            $ wide, so that vx reaches VDD - 35 mV
-XMDT td cp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-XMDA nd vtune td vdd sg13_lv_pmos w=16u l=1u ng=4
-XMDB vss vlo td vdd sg13_lv_pmos w=16u l=1u ng=4
-XMND nd nd vss vss sg13_lv_nmos w=1u l=2u ng=1
-XMNDO vx nd vss vss sg13_lv_nmos w=1u l=2u ng=1
+* NO RANGE BOOST
+* Two pairs that added current into vx beyond 0.3 and 0.7 VDD, for the fine range at ss,
+* leaked in weak inversion at mid vtune and raised the DC gain there to about 0.68 V/V at
+* ss_hot against the 0.26 that XCC carries at 5 MHz. The fine line then settled through
+* XRF's 13 us pole, and the lock testbench did not lock at ss_hot or ss_cold in 1.4 us.
+* The fine range at ss is short of 12% without them (failure notes).
 
 * FINE FILTER
 * The V-to-I's noise is filtered by XRF and the capacitors on vbnf. vtune reaches vbnf
-* directly through XCC, whose share of the capacitance on vbnf equals the DC gain at tt,
-* so the fine line has no doublet there. XRF is 8 Mohm because the fine gates leak about
+* directly through XCC, whose share of the capacitance on vbnf equals the DC gain, a ratio
+* of resistors at every corner, so the fine line has no slow doublet. XRF is 8 Mohm because the fine gates leak about
 * 2.6 nA at the top of the range at 105 C.
 XRF vx vbnf vss rhigh w=0.5u l=2720u                       $ 8 Mohm
 XCF vbnf vss cap_cmim w=27u l=27u                          $ 1.1 pF
 XCC vtune vbnf cap_cmim w=19.2u l=19.2u                    $ 0.55 pF, vtune's direct path
 XMBFN vbn fast vbnf vss sg13_lv_nmos w=2u l=0.13u ng=1     $ bypass while fast is high, as on vbnc
+XMBFP vbn fastb vbnf vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ PMOS half, as on vbnc
 
 * PMOS FINE LINE
 * Two bias units each, so that vbpf follows vbnf well past the PLL bandwidth

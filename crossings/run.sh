@@ -39,6 +39,6 @@ run_one() {
 }
 export -f run_one
 
-xargs -P 2 -L 1 bash -c 'run_one "$@"' _ < "$out/runs.txt"
+xargs -P "${JOBS:-2}" -L 1 bash -c 'run_one "$@"' _ < "$out/runs.txt"
 
 python3 crossings/table.py "$out"

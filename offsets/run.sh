@@ -33,6 +33,6 @@ run_one() {
 }
 export -f run_one
 
-xargs -P 3 -L 1 bash -c 'run_one "$@"' _ < "$out/runs.txt"
+xargs -P "${JOBS:-3}" -L 1 bash -c 'run_one "$@"' _ < "$out/runs.txt"
 
 python3 offsets/table.py "$out" --doc doc/offsets.md

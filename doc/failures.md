@@ -241,3 +241,28 @@ Each entry is a failure met while building Pescal, with its cause and its fix.
 - What failed: with the loop filter reset to ground, the dll testbench from power-up ended at 0.928 periods at ss_hot and 0.945 at ss_cold after 600 ns (7% short at ss_hot after 32 reference cycles); and by the sequencer's code its acquisition timeout of 48 cycles would have restarted the DLL (read, not run).
 - Cause: at ss the re-sized V-to-I gives the line several times its lock current below about 0.25 V, where the line runs near its top speed and its delay hardly moves with vctrl (1.1 ns/V against 8 ns/V at the lock point). The pump, at half a unit current, slews vctrl through that region at about 1 mV/ns on 0.9 ns pulses.
 - Fix: the reset holds vctrl at a quarter of VDD from a resistor string that draws current only while dll_rst is high. That is below the lock point at every corner (0.36 to 0.69 of VDD), so the line still starts short of one period. dll testbench from power-up: 0.984 periods at ss_hot and 0.988 at ss_cold.
+
+## Replica: eleven dummy units left the ring 2 to 4.5% slow with its own bias
+
+- What failed: with the ring on its own bias (coarse filters and the fine V-to-I at mid vtune, fast high) the cellratio testbench gave 0.955 (tt), 0.978 (ss_hot), 0.966 (ss_cold) and 0.955 (ff_cold) with dummies for eleven units, though the fine current was within 0.8% of a coarse unit at every corner (ringbias testbench).
+- Cause: not found node by node. Two copies of the tt deck narrowed it: with only the PMOS fine line tied to the ring's PMOS diode the ratio was 0.957, and with all four ring lines tied to the ring diodes 0.940, so neither the fine V-to-I nor the filters account for it. The eleven-unit count had been set with the lines tied to the diodes in an earlier deck, and this deck does not reproduce that deck's 0.994 at tt.
+- Fix: the count is the one design constant of the ratio, the same at every corner. 11.5 units gave 0.986 (tt), 1.011 (ss_hot), 0.999 (ss_cold) and 0.984 (ff_cold), all within 3% (cellratio testbench, four corners, no samples).
+
+## Fine V-to-I: narrow mirrors spread the pre-tune over mismatch samples
+
+- What failed: with the fine V-to-I's NMOS mirror and its tail source built as four narrow units in series (0.15 um by 0.5 um each), the pretune testbench's eight mismatch samples gave 1.422 to 1.738 GHz at tt (errors up to 11.1%) and 1.350 to 1.596 GHz at ff_cold in the first five samples (up to 15.6%), against 1.575 to 1.683 GHz at ss_hot.
+- Cause (by hand, from the spread's dependence on the corner): the mirror and the tails carry about a fiftieth of a unit, so they run in weak inversion, and a mismatch between the two halves becomes a current through XRO, that is a shift of vbnf that the ring's five fine units per stage follow. Devices of 0.3 um2 have several mV of threshold mismatch; the spread is largest where the unit current is lowest (ff_cold, then tt).
+- Fix: the mirror and its copy source are one long device each (1 um by 13 um), the tails and their diode 16 um by 8 um. The eight samples at tt then gave 1.502 to 1.581 GHz against 1.544 GHz nominal (errors 1.2 to 6.1%, pretune testbench).
+
+## Fine V-to-I: a slow doublet at ss from the range pairs and the tails' headroom
+
+- What failed: in the lock testbench the PLL did not lock at ss_hot or ss_cold within 1.4 us (last windows 1.6055 and 1.5816 GHz), though the coarse lines were within 3.6 mV of the ring diodes at release. The ring crept towards 1.6 GHz as vtune fell for the whole run.
+- Cause: the ringbias testbench showed the fine line's DC gain from vtune at 0.43 to 0.68 V/V at ss_hot and 2.6 V/V at ss_cold against 0.26 at 5 MHz, where XCC carries vtune to vbnf; the rest arrives through XRF's 13 us pole, so the loop has a doublet that settles in microseconds. Two causes: the two range pairs (beyond 0.3 and 0.7 VDD) leak in weak inversion at mid vtune at 105 C, and at ss_cold the PMOS pair's source sits 0.93 to 0.96 V above ground at 1.08 V, which leaves its tails out of saturation, so the resistor between the tails no longer sets the gain.
+- Attempts: without the range pairs the DC gain was 0.57 at ss_hot and 2.6 at ss_cold; with the pair short (L 0.5 um) and each half in its own well on its source, 0.42 and 0.55; with tails of W/L 32, 0.31 and 0.51 (tt 0.29, ff_cold 0.29). The fine range at ss without the range pairs is in the pending list.
+- Fix: not closed at ss_cold, where the DC gain is still twice XCC's share.
+
+## Testbenches: the ring's load
+
+- What failed: the line-lock testbenches loaded the ring with a kit inverter, while the whole circuit loads it with pescal_vcobuf, which drives the clock tree and the divider.
+- Cause: a bench stand-in, found while looking for why the lock testbench's ring ran 8.5% faster 20 ns after release at tt (1.676 GHz) than pretune at mid vtune (1.544 GHz).
+- Fix: cellratio, pretune, pnoise and ringbias load the ring with pescal_vcobuf, a buf_16 and an inverter for the divider's clock. It moved the cell ratio by about 0.3% only, so it is not the cause of that difference, which stays open (review table, RV-14).
