@@ -242,3 +242,123 @@ array and its bias at tt. Figures are from the schematic unless marked.
      - rows 6, pll_pm, dll_pm
      - Not mended yet.
      - Listed in signoff/pending.
+
+Review of the corners work
+--------------------------
+
+The landed netlists, testbenches and one whole CI run were read again, with copies of the
+cellratio testbench at all four corners. The fixes below are on the re-sized unit. Figures are
+from the schematic, each from the run named beside it, with `signoff sim` at the corner named and
+no mismatch samples unless the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result now
+   * - RV-13
+     - The switches, not the rest time, set the replica's corner spread: with minimum switches
+       the cell ratio against tt moved by -14.5% (ss_cold) and +17.2% (ff_cold).
+     - rows 1, 2, 3, 5
+     - Switches 2.25 times minimum in the line cell and the ring stage, chosen from a sweep of
+       2.0, 2.25 and 2.5 times on steady edges at all four corners (failure notes, "the line
+       cell on steady edges"); the constant ratio re-centred by one design constant, the line
+       cell's dummies for eleven units; a 1.6 kohm V-to-I with every bias device four units;
+       the fine V-to-I rebuilt as a shift of the ring's NMOS diode voltage set by a ratio of two
+       resistors, so that the fine current equals a coarse unit at mid vtune at every corner.
+     - cellratio testbench on steady edges, four corners, no samples, on the tree of the commit
+       that brought 11.5 dummy units: 0.986 (tt), 1.011 (ss_hot), 0.999 (ss_cold) and 0.984
+       (ff_cold), each within 3% of 1. ringbias testbench: fine current 1.0082, 1.0066,
+       1.0069 and 1.0057 times a coarse unit at mid vtune. The switch sweep is in the failure
+       notes. Kfine is not within 30% of one design value at every corner: pretune gives about
+       1.2 GHz/V at tt and 0.40 to 0.45 GHz/V at ss_hot (RV-21's run), since at ss the ring
+       runs near its top speed; listed under row 3 and pll_pm.
+   * - RV-14
+     - The line-lock testbenches timed the first reference edge after an operating point.
+     - rows 2, 3, 5, array ratio
+     - cellratio, pretune, pnoise, ringbias and array_ratio drive a 100 MHz reference with the
+       input buffer's duty (52%) through a kit buffer and time the ninth edge.
+     - Not met. At tt the pretune testbench gives 1.544 GHz at mid vtune and the lock
+       testbench's ring runs at 1.674 GHz 20 ns after release (whole run on commit 2d0e0e1),
+       8.5% apart; cellratio with fast high gives 1.578 GHz. Loading the ring with its real
+       output buffer moved the ratio by 0.3% only; the DLL's bias in the lock testbench puts
+       vbn 2.6 mV above pretune's (an operating point by hand), about 3 to 4% of ring
+       current; the rest is not found. Listed under row 2 in signoff/pending.
+   * - RV-15
+     - The DLL's per-cycle gain ran from 0.18 to 1.32 over the corners with a fixed 40 uA pump.
+     - dll_pm, row 4
+     - The DLL pump carries half of one copy of the re-sized unit's current (pescal_cp_copy), so
+       that K, which goes as the pump current over the unit current, holds over the corners.
+     - dll testbench, whole run on commit 2d0e0e1: K 0.31 to 0.36 at tt and 0.41 to 0.46 at
+       ff_cold (15% overshoot), but 0.03 to 0.05 at ss_hot and 0.03 to 0.09 at ss_cold, where
+       the line's gain near lock is 2 to 9 ns/V against 82 to 116. Not near 0.3 at ss. The
+       filter's reset now holds vctrl at a quarter of VDD (failure notes), so the DLL locks
+       from power-up at every corner (0.989 to 0.995 periods).
+   * - RV-16
+     - The ring's own noise was -86.4 dBc/Hz at tt, 5.6 dB over the plan's -92.
+     - rows 5, 6
+     - The re-sized unit runs at several times its former current (about 19 uA at tt's lock
+       against 2.6 uA).
+     - pnoise testbench (an estimate from .noise), whole run on commit 2d0e0e1: -90.0 dBc/Hz
+       at tt (ring NMOS 71%), -94.9 at ss_hot, -94.7 at ss_cold, -86.7 at ff_cold (ring NMOS
+       51%, PMOS 10%). Row 5 is met at every corner; the ring's own term is near -91 at tt
+       but not at ff_cold. The jitter arithmetic is not written yet; row 6 stays pending.
+   * - RV-17
+     - The rail starts of row 4 end on the sequencer's reset path (found by reading).
+     - row 4
+     - The dll testbench prints the dll_rst pulses after the pull.
+     - dll testbench, whole run on commit 2d0e0e1: after the pull to VDD (dll_start 2) one
+       dll_rst pulse at tt, ss_hot and ff_cold, so the tap check catches it and the DLL
+       restarts through RESET; after the pull to ground (dll_start 3) one pulse at tt and
+       ff_cold, none at ss_hot and ss_cold, where the line recovers from the rail too slowly
+       (0.964 and 0.975 periods at the end of the run, pending).
+   * - RV-18
+     - The sequencer drew 247 uA at tt in LOCKED.
+     - row 7
+     - The kit's latch clock gate (sg13g2_lgcp_1) stops the taps, the timeout, the state
+       machine and the outputs' flops in LOCKED; only the watchdog and the lock count run.
+     - seqcurrent testbench at tt (make seqcurrent, synthesised netlist on the kit's cells):
+       95.13 uA in LOCKED; 84.3, 82.9 and 111.7 uA at ss_hot, ss_cold and ff_cold. seqflow
+       (stock OpenROAD flow): 0 violations. seqbench (Icarus): 0 failures, 0 unknown outputs
+       and 2 listed misses, both the same change: with the taps no longer sampled in LOCKED,
+       two wrong tap patterns there neither drop locked nor restart through RESET; a line lost
+       in LOCKED drops locked once the divider phase is lost.
+   * - RV-19
+     - The lock runs took about 30 CPU minutes and CI started ten simulations on eight cores,
+       so the lock runs were stopped at their limit.
+     - CI, row 1
+     - The lock testbench holds its steps to 15 ps and sets xtrtol back to 7 (ngspice sets
+       trtol to 1 in a circuit with XSPICE code models, the sequencer's bridges). make signoff
+       gives the array's configuration two cores and the whole circuit's the rest, so CI never
+       starts more simulations than cores, and .ci/run prints its wall time.
+     - Lock testbench at tt, one core each, on the tree of the commit that brought the
+       re-sized DLL pump (reset to ground, former fine V-to-I), run once outside CI: with
+       15 ps steps and trap at reltol 1e-3, 760 ns in 24.6 CPU minutes (97,290 time points,
+       15 ms each, 3.7 iterations a point); the accurate setting, trap at reltol 1e-4 with the
+       same steps, 760 ns in 41.3 CPU minutes; 25 ps steps, 750 ns in 16.9 CPU minutes. The
+       15 ps setting is kept: it agrees with the accurate one, but it is not under the aim of
+       15 CPU minutes: by the step limit, the ring running from release to the end of the run
+       takes about two thirds of the points. The whole CI's wall time is printed by .ci/run.
+   * - RV-20
+     - layout/array.py had grown to 754 lines with its own track assignment and riser planner.
+     - layout, matching
+     - Not done here: the array is redrawn on the re-sized unit, from a fixed table of tracks
+       per net and a placement list, in the corners-and-layout issue's drawing.
+     - Not run. The drawn array on this tree is still the former unit, so the array
+       configuration's LVS and extracted ratio are listed in signoff/pending.
+   * - RV-21
+     - Mismatch alone moved the pre-tune by up to 12.9% at tt; the replica's diodes and mirrors
+       were single units near weak inversion.
+     - row 2
+     - Every replica and copy diode and mirror is four units (two in series by two in
+       parallel), and the unit runs in moderate inversion. Interleaving the copies with the
+       devices they copy is layout work and follows with the drawing.
+     - pretune with eight samples, whole run on commit 2d0e0e1: tt 1.2 to 8.5% (nominal 3.5%),
+       ss_hot 0.2 to 2.7%, ss_cold 0.3 to 5.3%, ff_cold 0.2 to 10.2%, every sample landing.
+       By hand from the spread's dependence on the corner, the fine V-to-I's narrow mirrors
+       dominated before (tt 1.42 to 1.74 GHz over the samples); with long devices the
+       spread at tt fell to 1.50 to 1.58 GHz in a run of that tree. Not met at tt and ff_cold.

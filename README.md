@@ -29,27 +29,28 @@ ref_in ─inbuf─ref─┬────────────────► d
 
 ## Results
 
-Every figure below comes from the schematic or from the model, as marked; the array is drawn (layout/array.py, DRC clean and matching in LVS) but its extracted netlist misses its own ratio row, so the benches still simulate the schematic. The runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on this tree at tt, nominal (no mismatch samples), except where the table says otherwise. "The last whole run" is one `.ci/run` in a fresh clone of c3fcfcf (exit 0, SIGNOFF OPEN for both configurations, 68 min 22 s of wall time on 8 cores). The whole `signoff run` at every corner is made by CI, and its table (build/signoff/pescal/spec/table.md) holds the corner figures. Rows that are not met yet stand in signoff/pending with their reasons.
+Every figure below comes from the schematic; the array is drawn (layout/array.py) only for the former unit, so the benches simulate the schematic. "The whole run" is one `signoff run signoff/pescal.toml` in a fresh clone of commit 2d0e0e1 (schematic, all four corners, eight mismatch samples where the row asks for them); its table is build/signoff/pescal/spec/table.md there, and CI makes the same run. Other runs are `signoff sim signoff/pescal.toml BENCH --corner CORNER` on the same tree, nominal. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Result now | Source, run |
 |---|---|---|---|
-| (1) lock time, every corner (lock_tt at tt) | 1000 ns | 980 ns at tt (ring 1.742 GHz 20 ns after release, first PLL pump pulse 0.92 ns up); 570 ns at ss_hot in the last whole run; ss_cold and ff_cold missed | schematic, lock testbench |
-| (2) pretune error, mismatch | 8% | 0.5% at tt (nominal); 20.2% at ss_cold and 24.7% at ff_cold; the replica does not track the corners (doc/failures.md) | schematic, pretune testbench |
-| (3) fine-tune range up and down | 12% each | 18.9% and 28.1% at tt, Kfine 1.32 GHz/V (fast low); 17.1% and 33.3% at ss_cold, 49.6% and 39.8% at ff_cold (Kfine 4.0) | schematic, pretune testbench |
-| (4) DLL delay, four starts | 0.98 to 1.02 periods | 1.011 periods at tt from power-up (dll_start 0); the other starts and corners not closed | schematic, dll testbench |
-| (5) phase noise at 1 MHz | -85 dBc/Hz | -85.85 dBc/Hz at tt (ring NMOS units 82%, fine branch 9%), -87.44 at ss_hot and -87.20 at ss_cold in the last whole run, -76.80 at ff_cold, an estimate from .noise | schematic, pnoise testbench |
-| (6) jitter, 10 kHz to 40 MHz | 5 ps | not measured: the model bench has no simulated array parameters yet | model |
-| (7) supply current at tt | 1.2 mA | 0.776 mA over the 16 cycles after lock, of which 0.247 mA is the sequencer's (a DC source in the lock testbench, from the seqcurrent testbench) | schematic, lock testbench; sequencer from its synthesised netlist on the kit's cells, seqcurrent testbench at tt |
+| (1) lock time, every corner (lock_tt at tt) | 1000 ns | 830 ns at tt, 700 ns at ff_cold; ss_hot and ss_cold do not lock in 1.4 us (the fine line's slow doublet, failure notes) | schematic, lock testbench, the whole run |
+| (2) pretune error, eight mismatch samples | 8% | worst sample 8.5% at tt (nominal 3.5%), 2.7% at ss_hot, 5.3% at ss_cold, 10.2% at ff_cold | schematic, pretune testbench, the whole run |
+| (3) fine-tune range up and down | 12% each | up 54 to 61% at tt, 96 to 109% at ff_cold, 8.8 to 11.2% at ss_hot, 11.3 to 18.0% at ss_cold; down 25% at tt, 43 to 45% at ff_cold, 2.0 to 2.7% at ss_hot, 7.7 to 10.3% at ss_cold; Kfine 1.30 to 1.33, 0.22 to 0.26, 0.60 to 0.74 and 2.04 to 2.08 GHz/V | schematic, pretune testbench, the whole run |
+| (4) DLL delay, four starts | 0.98 to 1.02 periods | 0.992 to 0.994 at tt and 0.995 at ff_cold from all four starts; ss_hot 0.989 to 0.994 and ss_cold 0.989 to 0.991 except after the pull to ground (0.964 and 0.975) | schematic, dll testbench, the whole run |
+| (5) phase noise at 1 MHz | -85 dBc/Hz | -90.0 dBc/Hz at tt (ring NMOS units 71%), -94.9 at ss_hot, -94.7 at ss_cold, -86.7 at ff_cold (ring NMOS 51%, PMOS 10%) | schematic, pnoise testbench (an estimate from .noise), the whole run |
+| (6) jitter, 10 kHz to 40 MHz | 5 ps | not measured by the model yet; a hand estimate from the ring's noise is in doc/jitter.md | hand arithmetic on the pnoise figures |
+| (7) supply current at tt | 1.2 mA | 0.925 mA over the 16 cycles after lock, of which 0.095 mA is the sequencer's (a DC source in the lock testbench, from the seqcurrent testbench) | schematic, lock testbench, the whole run; sequencer from its synthesised netlist, seqcurrent testbench at tt |
+| control ripple (stretch) | 2 mV | 1.97 mV at tt, 1.71 mV at ff_cold | schematic, lock testbench, the whole run |
 | PLL phase margin | 50 deg | not measured, as row (6) | model |
 | DLL phase margin | 60 deg | not measured, as row (6) | model |
-| pump buffer phase margin | 60 deg | at least 72.2 deg over the four corners | schematic, cpbuf testbench, four corners, with the pump's start-up branches |
-| input buffer start | 200 ns | 0.95 ns at tt, 11.35 ns worst (ss_cold, input at ground), before the PLL's detector changed | schematic, inbuf testbench, four corners, both starts |
-| sequencer bench failures and unknown outputs | 0 | 0 and 0 | Icarus, seqbench |
-| sequencer flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.470 ns, 0.049 ns | stock OpenROAD flow, slow and fast corners, 5% derate, seqflow |
+| pump buffer phase margin | 60 deg | 72.2 deg worst (ss_cold), 78.0 to 80.8 deg elsewhere | schematic, cpbuf testbench, the whole run |
+| input buffer start | 200 ns | 0.95 ns at tt, 11.35 ns worst (ss_cold, input at ground) | schematic, inbuf testbench, the whole run |
+| sequencer bench failures and unknown outputs | 0 | 0 and 0, with 2 listed misses (the taps are not sampled in LOCKED) | Icarus, seqbench |
+| sequencer flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.525 ns, 0.048 ns | stock OpenROAD flow, slow and fast corners, 5% derate, seqflow, the whole run |
 
-Design checks (schematic): at the line's lock bias the line cell delays 1.02 times ten ring stages at tt, 0.855 at ss_hot, 0.818 at ss_cold and 1.265 at ff_cold (cellratio testbench); the cellmode testbench traces that spread to the cell's rest time between edges (doc/failures.md). The fine lines lag vtune by 0 and 9 deg at 5 MHz (ringbias testbench, tt). The DLL pump comes up to 127% and 104% of its settled current 100 and 200 ns after a supply ramp (cp testbench, tt), and the PLL's detector answers the divider's release with a 1.37 ns up pulse against a 0.35 ns dn pulse (pfd testbench, tt). Each block's testbench at the crossings of process, supply, temperature and passives is in doc/crossings.md (`make crossings`, outside CI).
+Design checks (schematic, nominal, on commit 2d0e0e1): at the line's lock bias the line cell delays 0.986 (tt), 1.012 (ss_hot), 1.0005 (ss_cold) and 0.985 (ff_cold) times ten ring stages on steady 100 MHz edges (cellratio testbench); the fine current is 1.011, 1.006, 1.005 and 1.009 times a coarse unit at mid vtune (ringbias testbench). The DLL's per-cycle gain, from the dll testbench's own line gain and pump current, is 0.31 to 0.36 at tt, 0.41 to 0.46 at ff_cold, but 0.03 to 0.05 at ss_hot and 0.03 to 0.09 at ss_cold, where the line is near its top speed. Of the rail starts, the pull to VDD (dll_start 2) is caught by the tap check and restarts through RESET at every corner (one dll_rst pulse); the pull to ground (dll_start 3) restarts through RESET at tt and ff_cold and recovers from the rail at ss. Each block's testbench at the crossings of process, supply, temperature and passives is in doc/crossings.md (`make crossings`, outside CI), still for the former unit.
 
-The DLL and lock testbenches run trap integration at reltol 1e-3, which at tt gave a DLL delay within 0.3% of a period of gear at reltol 1e-4 in a third of the CPU time. The frequency testbenches (pretune, cellratio, pnoise) keep reltol 1e-4. The pretune testbench finds the line's lock point by halving and then false position, and runs the ring with steps of at most 5 ps: at tt it took 181 CPU seconds against 427 before, with the error 0.47% against 0.50%.
+The lock testbench runs trap at reltol 1e-3 with 15 ps steps: at tt it took 24.6 CPU minutes and locked at the same 760 ns as trap at reltol 1e-4 (41.3 CPU minutes), on the tree before the last fine V-to-I changes. The frequency testbenches (pretune, cellratio, pnoise) keep reltol 1e-4.
 
 ## Running it
 
