@@ -42,8 +42,8 @@ Xl14 l14 tap14 vdd 0 sg13g2_inv_1
 Xl15 l15 tap15 vdd 0 sg13g2_inv_1
 Xl16 l16 tap16 vdd 0 sg13g2_inv_1
 * The ring drives the output buffer, as in pescal_top, and the buffer drives the clock tree's
-* first buffer and the divider's clock. A kit inverter at the ring node had about twice the
-* buffer's input and ran the ring 8% slower than the whole circuit at tt.
+* first buffer and the divider's clock. It replaced a kit inverter at the ring node, which
+* moved the cell ratio by about 0.3% at tt.
 Xvcobuf ring clk divclk vdd 0 pescal_vcobuf
 Xclktree clktree clk vdd 0 sg13g2_buf_16
 Xdivload divload divclk vdd 0 sg13g2_inv_2  $ stands in for the divider's first TSPC clock gates, about 7 fF

@@ -33,14 +33,15 @@ XMVP vmid fastb vtune vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * FINE V-TO-I
 * The fine line is the ring's NMOS diode voltage plus a shift of about 0.26 times vtune - vmid,
 * built as a current through XRO. The gain is the ratio of two rhigh resistors, so it holds at
-* every corner, and at mid vtune the shift is zero whatever the corner. A PMOS pair keeps its
-* tails in saturation at 1.08 V, where an NMOS pair at mid-supply ran out of headroom.
+* every corner while the tails stay in saturation, and at mid vtune the shift is zero whatever
+* the corner. A PMOS pair has more headroom at 1.08 V than an NMOS pair at mid-supply, but at
+* ss_cold its tails still leave saturation and the DC gain rises to 0.51 V/V (ringbias).
 * The tails copy XMCN, whose gate is on vbn, and the A side's NMOS mirror is the same device,
 * so its diode sits at vbn, the drain voltage of its output on vx at mid vtune. The mirror and
 * the tails carry about a fiftieth of a unit, and any mismatch between their halves shifts
 * vbnf through XRO, so they are long devices: with four narrow units in series (0.3 um2) the
-* pre-tune spread over mismatch samples at tt reached 3 to 11%.
-XMCN cp vbn vss vss sg13_lv_nmos w=1u l=13u ng=1            $ about 1/50 of a unit; long for matching (1.4 mV)
+* pre-tune error over mismatch samples at tt reached 1.9 to 11.1%.
+XMCN cp vbn vss vss sg13_lv_nmos w=1u l=13u ng=1            $ about 1/50 of a unit; long for matching (about 1.4 mV by hand)
 XMCP cp cp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 XMTA sa cp vdd vdd sg13_lv_pmos w=64u l=2u ng=4             $ tails, weak inversion for a low saturation voltage
 XMTB sb cp vdd vdd sg13_lv_pmos w=64u l=2u ng=4             $ 128 um2, their mismatch shifts vbnf through XRO
@@ -60,9 +61,10 @@ XRO vx vbn vss rhigh w=0.5u l=120u                          $ 330 kohm, gain 2 X
 
 * FINE FILTER
 * The V-to-I's noise is filtered by XRF and the capacitors on vbnf. vtune reaches vbnf
-* directly through XCC, whose share of the capacitance on vbnf equals the DC gain, a ratio
-* of resistors at every corner, so the fine line has no slow doublet. XRF is 8 Mohm because the fine gates leak about
-* 2.6 nA at the top of the range at 105 C.
+* directly through XCC, whose share of the capacitance on vbnf is the resistor ratio's gain,
+* 0.26. The DC gain is 0.29 at tt and ff_cold, but 0.31 at ss_hot and 0.51 at ss_cold, where
+* the fine line keeps a slow doublet (failure notes). XRF is 8 Mohm because the fine gates
+* leak about 2.6 nA at the top of the range at 105 C.
 XRF vx vbnf vss rhigh w=0.5u l=2720u                       $ 8 Mohm
 XCF vbnf vss cap_cmim w=27u l=27u                          $ 1.1 pF
 XCC vtune vbnf cap_cmim w=19.2u l=19.2u                    $ 0.55 pF, vtune's direct path
